@@ -61,6 +61,7 @@ XDL   outn outp cmp cmp_b vdd 0 decision_latch
 .csparam thold   = {thold}
 .csparam tcheck2 = {tcheck2}
 .csparam vhalf   = {vdd/2}
+.csparam tsecond = {tfirst + period}
 
 .control
 run
@@ -82,7 +83,8 @@ end
 
 * delays
 meas tran delay_positive trig v(clk) val=$&vhalf rise=1 targ v(outn) val=$&vhalf fall=1
-meas tran delay_negative trig v(clk) val=$&vhalf rise=2 targ v(outp) val=$&vhalf fall=1
+* the target of cycle two is searched from its clock edge on
+meas tran delay_negative trig v(clk) val=$&vhalf rise=2 targ v(outp) val=$&vhalf td=$&tsecond fall=1
 let delay_ns = 1e9*max(delay_positive, delay_negative)
 echo "delay_ns = $&delay_ns"
 quit

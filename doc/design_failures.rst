@@ -37,3 +37,30 @@ its cause and the fix that is now in the sources.
    was run a second time by ngspice in batch mode, which doubled the CPU
    time of every whole-converter bench. Every deck now ends its control
    section with quit.
+
+3 Comparator
+------------
+
+3.1 Latch decided before the preamp
+   The first comparator_delay run at tt in fast mode took the same decision
+   in both cycles, whatever the sign of the input, and still did at 50 mV.
+   The latch tail was on clk itself, one inverter ahead of the preamp tail
+   on clk_b, and it was wider (5 um) than the output reset PMOS (2u/0.25u)
+   could hold. The outputs sagged to 0.8 V within 0.2 ns, while di was
+   still at ground, and the latch regenerated from its own imbalance and
+   the decision latch's load. The latch tail now follows clk_d, an inverter
+   after clk_b; the latch tail is 0.5u/0.5u plus 2u/0.5u in fast mode; the
+   latch devices have L of 0.5 um; and the output reset is 3u/0.13u, whose
+   conductance exceeds the latch's gm while di is low. The same bench then
+   gave 0.69 ns at tt and 0.85 ns at slow_cold in fast mode (schematic).
+
+3.2 Delay of cycle two measured backwards
+   comparator_delay measured the second delay from the second clk edge to
+   the first fall of outp, which can lie in cycle one, and printed a
+   negative delay. The target is now searched from the second clock edge on.
+
+3.3 Noise deck without its spectrum
+   The first comparator_noise deck saved only the transient's nodes before
+   .noise, which then had no vectors, and its length check on the missing
+   vector passed as false. The noise analysis now runs first, and the check
+   reads a count set to zero before it is measured.
