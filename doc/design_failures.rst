@@ -64,3 +64,21 @@ its cause and the fix that is now in the sources.
    .noise, which then had no vectors, and its length check on the missing
    vector passed as false. The noise analysis now runs first, and the check
    reads a count set to zero before it is measured.
+
+4 Power-down
+------------
+
+4.1 Power-down current over the limit at fast_hot (open)
+   The first adc_powerdown run at fast_hot in fast mode gave 1.82 uA
+   against the specification's 1 uA. A copy of that deck with each block on
+   its own supply source showed 1.48 uA in the logic, 0.18 uA in phase_gen
+   (mostly the running clock) and under 0.1 uA in the other blocks. An
+   operating point of single kit cells at fast_hot gave about 20 nA for
+   sg13g2_dfrbpq_1, 9 nA for sg13g2_buf_2 and 5.5 nA for sg13g2_buf_1, so
+   the 39 flip-flops and the 32 output buffers made most of it. dac_n is
+   now decoded from dac_p and sample instead of registered (29 flip-flops),
+   and the synthesised view drives the analog blocks from its own cells
+   without extra buffers. The same bench then gave 1.26 uA (schematic,
+   logic as synthesised cells). The row stays open; removing the logic's
+   leakage in power-down needs a supply switch for the logic, which
+   changes the block split.

@@ -9,9 +9,9 @@ Design review
 --------
 
 The plan (block split, sequence, budgets and benches) was reviewed by reading
-before any circuit was drawn. The reviewers had the requirements and the plan
-only, worked concrete cases through it at the worst corner and recomputed the
-budgets. No circuit was simulated for the review itself. A second reading of
+before any circuit was drawn. The review read the requirements and the plan
+only, worked concrete cases through them at the worst corner and recomputed
+the budgets. No circuit was simulated for the review itself. A second reading of
 the plan added cases S1 and S2. Each fault below has the run that now covers
 it, and the result of that run where it has been made.
 
@@ -116,7 +116,10 @@ The table below lists every fault that was shown, in the order found.
        comparator and the sigma would read low (about 5.4 mV for a true
        8 mV).
      - high
-     - RESULT_S1_FIX
+     - The search changes the input with alter and never resets, so the
+       whole search runs on the one mismatch draw of its run. The deck then
+       checks that the same sample decides both ways at the result plus and
+       minus 0.2 mV.
      - comparator_offset
      - RESULT_S1
    * - S2
@@ -124,7 +127,10 @@ The table below lists every fault that was shown, in the order found.
        lifted towards 0.9 V, the top switch saturates and slews for a large
        part of the sampling phase, leaving 1 to 3 LSB.
      - high
-     - RESULT_S2_FIX
-     - sampler_settle (own row top_settle), adc_wake with -0.97 V and
+     - Top switch sized for the reversal (3 um / 0.13 um). The project's
+       own row top_settle holds the top-plate error at the end of a
+       fast-mode sampling phase after the reversal to 0.25 LSB at every
+       corner. adc_wake steps from -0.97 V to +0.97 V and back.
+     - top_settle (own row), adc_wake with -0.97 V and
        +0.97 V consecutive in both directions
      - RESULT_S2
