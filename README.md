@@ -28,7 +28,14 @@ The N side mirrors the P side.
 
 RESULTS_TABLE
 
-## 3 Use
+## 3 Findings of the design review
+
+The review of the plan asked for two figures that no row judges. They were
+printed by `signoff sim` on the schematic.
+
+REVIEW_TABLE
+
+## 4 Use
 
 The project needs `signoff`, the sign-off tool of this workplace, with
 ngspice 45 and its Icarus shim for d_cosim, Icarus Verilog, Yosys with
@@ -47,7 +54,7 @@ The tests of the code extraction and the whole sign-off, as CI runs them:
 `make sim BENCH=comparator_delay CORNER=slow_cold SPEED=1` runs one bench at
 one corner while designing.
 
-## 4 Sources
+## 5 Sources
 
 The table below gives the folders.
 
