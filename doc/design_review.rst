@@ -38,7 +38,8 @@ The table below lists every fault that was shown, in the order found.
      - Attenuation capacitor from each top plate to vss (alpha about 0.6)
        holds the top plates at or above 0 V. Top switch at minimum L.
      - adc_dc and adc_wake at +-0.97 V, figure top_min_v
-     - RESULT_R1
+     - Lowest top plate 6.9 mV (tt), 7.7 mV (slow_cold) and 11.8 mV
+       (fast_hot, slow mode), CI run, schematic
    * - R2
      - slow_cold, 0.5 V on both inputs. Both devices of a plain
        transmission gate are near threshold, the tracking time constant
@@ -48,7 +49,8 @@ The table below lists every fault that was shown, in the order found.
      - NMOS of each gate bootstrapped to a constant gate drive, PMOS kept in
        parallel. Budget of 0.8 ns at mid-scale and 0.3 ns change.
      - sampler_ron at every corner
-     - RESULT_R2
+     - Gate 105 to 142 ohm at slow_cold, change 36 ohm, time constant at
+       most 0.17 ns, signoff sim, schematic
    * - R3
      - Power-down held sample low, which opened the top switches. A
        full-scale conversion then drew about 1 pC from vcm at every entry,
@@ -57,7 +59,9 @@ The table below lists every fault that was shown, in the order found.
      - In power-down smp_top = sample OR NOT en, the gates are open with
        their bootstrap charged and the drivers are tri-stated.
      - adc_powerdown, entered from conversions of both signs
-     - RESULT_R3
+     - In power-down at fast_hot, vcm draws 0.02 uA and vref 0.02 uA. The
+       whole IP draws 1.20 uA (slow mode) and 1.26 uA (fast mode), over the
+       1 uA limit and open, CI run, schematic
    * - R4
      - fast_hot, 1.32 V, clk at 24 MHz, en low. The clocked synchroniser
        flip-flops alone draw about 0.78 uA, and d_cosim shows no supply
@@ -67,7 +71,8 @@ The table below lists every fault that was shown, in the order found.
        the analog part. The power-down bench runs the synthesised logic on
        the kit's cell netlists.
      - adc_powerdown at both speeds
-     - RESULT_R4
+     - as R3; the logic's leakage is most of it (Design failures, section
+       4.1)
    * - R5
      - Fast mode, en falls at 10.25 T. The clock stopped but the logic saw
        en two periods later and raised valid on a stale code. A short low
@@ -77,7 +82,8 @@ The table below lists every fault that was shown, in the order found.
        an interrupted conversion gives no valid, the clear is released
        through two flip-flops.
      - adc_wake (en interrupts a sampling phase), logic bench (not built)
-     - RESULT_R5
+     - adc_wake met at every corner in both modes (at most 1 LSB), CI run,
+       schematic; the logic bench is not built
    * - R6
      - No block formed the N-side complement or passed the trial code, so
        both arrays took the same code and every code read 0 or 1023.
@@ -86,7 +92,7 @@ The table below lists every fault that was shown, in the order found.
        part through kit buffer cells, analog outputs to the logic are
        loaded by kit cell inputs.
      - adc_dc
-     - RESULT_R6
+     - adc_dc at tt, 1 LSB (fast) and 0 LSB (slow), CI run, schematic
    * - R7
      - model_sndr and powerdown_current did not fix the mode, so a
        slow-mode run could pass the SNDR row.
@@ -101,7 +107,8 @@ The table below lists every fault that was shown, in the order found.
      - Input pair L of at least 0.5 um as four fingers a side, area rules
        for the latch pairs, delay checked again at slow_cold.
      - comparator_offset (30 samples), comparator_delay at slow_cold
-     - RESULT_R8
+     - Offset sigma 3.21 mV over 30 samples at tt; delay 0.85 ns at
+       slow_cold, CI run, schematic
    * - R9
      - The DAC alone draws 5.8 uW on average at 2 MS/s and the sampler's
        gate drive had no line, so the 20 uW split did not add up.
@@ -109,7 +116,7 @@ The table below lists every fault that was shown, in the order found.
      - A split of 26 uW with a sampler line, adc_power at full-scale
        inputs of alternating sign.
      - adc_power (power_fast)
-     - RESULT_R9
+     - 18.35 uW at tt (45 uW limit), CI run, schematic
    * - S1
      - The offset search changes the input with alterparam and reset. If
        reset drew new mismatch at every step, each step would test another
@@ -121,7 +128,11 @@ The table below lists every fault that was shown, in the order found.
        checks that the same sample decides both ways at the result plus and
        minus 0.2 mV.
      - comparator_offset
-     - RESULT_S1
+     - A two-transistor deck with the tt mismatch library gave the same
+       drain current after three resets at one seed and another current at
+       another seed, so reset in ngspice 45 keeps the draw and the case does
+       not hold here. The search uses alter in any case. Sigma 3.21 mV, CI
+       run, schematic
    * - S2
      - Fast mode, slow_cold, input from -0.97 V to +0.97 V. The top plate is
        lifted towards 0.9 V, the top switch saturates and slews for a large
@@ -133,4 +144,6 @@ The table below lists every fault that was shown, in the order found.
        corner. adc_wake steps from -0.97 V to +0.97 V and back.
      - top_settle (own row), adc_wake with -0.97 V and
        +0.97 V consecutive in both directions
-     - RESULT_S2
+     - At slow_cold the error is 57 LSB at 20 ns, 0.75 LSB at 40 ns, 0.008
+       LSB at 60 ns and 4e-5 LSB at the end of the phase; top_settle met at
+       every corner, adc_wake met, CI run, schematic
