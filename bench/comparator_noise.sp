@@ -82,6 +82,9 @@ noise v(out_p, out_n) VIN dec 20 1k 100G
 * the window, measured from the clk edge on
 save v(xcmp.clk_b) v(xcmp.di_p) v(xcmp.di_n)
 tran 10p $tstop
+* a failed measure keeps no value, so the window starts at zero and the
+* check below catches it
+let window = 0
 meas tran t_start when v(xcmp.clk_b)=$&vhalf fall=1 td=$&tfirst
 meas tran t_end_p when v(xcmp.di_p)=$&vhalf rise=1 td=$&tfirst
 meas tran t_end_n when v(xcmp.di_n)=$&vhalf rise=1 td=$&tfirst
