@@ -52,12 +52,12 @@ XMNRN  di_n       clk_b    vss        vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 as
 * ----------------------------------------------------------------------------
 * Output reset, driven by di
 * ----------------------------------------------------------------------------
-* Holds the outputs high until di rises. Its on-conductance (3u/0.13u)
+* Holds the latch nodes high until di rises. Its on-conductance (3u/0.13u)
 * exceeds the gm of a latch NMOS at the latch tail current, so the latch
 * cannot regenerate while di is low; the side whose di rises first releases
 * its output first.
-XMPRP  outp       di_p     vdd        vdd  sg13_lv_pmos w=3u    l=0.13u  ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMPRN  outn       di_n     vdd        vdd  sg13_lv_pmos w=3u    l=0.13u  ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPRP  lat_p      di_p     vdd        vdd  sg13_lv_pmos w=3u    l=0.13u  ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPRN  lat_n      di_n     vdd        vdd  sg13_lv_pmos w=3u    l=0.13u  ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * ----------------------------------------------------------------------------
 * Latch
@@ -65,10 +65,10 @@ XMPRN  outn       di_n     vdd        vdd  sg13_lv_pmos w=3u    l=0.13u  ng=1 as
 * W*L of 0.5 um2 (PMOS) and 1 um2 (NMOS) keeps the latch offset small
 * against the preamp gain. L of 0.5 um holds their gm below the output
 * reset's conductance (see above).
-XMPLP  outp       outn     vdd        vdd  sg13_lv_pmos w=1u    l=0.5u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPLN  outn       outp     vdd        vdd  sg13_lv_pmos w=1u    l=0.5u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNLP  outp       outn     latch_tail vss  sg13_lv_nmos w=2u    l=0.5u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNLN  outn       outp     latch_tail vss  sg13_lv_nmos w=2u    l=0.5u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPLP  lat_p      lat_n      vdd        vdd  sg13_lv_pmos w=1u    l=0.5u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPLN  lat_n      lat_p      vdd        vdd  sg13_lv_pmos w=1u    l=0.5u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNLP  lat_p      lat_n      latch_tail vss  sg13_lv_nmos w=2u    l=0.5u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNLN  lat_n      lat_p      latch_tail vss  sg13_lv_nmos w=2u    l=0.5u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ----------------------------------------------------------------------------
 * Latch tail
@@ -83,12 +83,32 @@ XMNT1  latch_tail clk_d      latch_wide vss  sg13_lv_nmos w=2u    l=0.5u   ng=1 
 XMNS1  latch_wide speed    vss        vss  sg13_lv_nmos w=2u    l=0.13u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ----------------------------------------------------------------------------
+* Output buffers
+* ----------------------------------------------------------------------------
+* Two minimum inverters a side. The latch then sees one fixed inverter
+* input whatever the decision latch holds, which removes the memory of the
+* previous decision from the threshold.
+XMPBP1 lat_pb     lat_p      vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNBP1 lat_pb     lat_p      vss        vss  sg13_lv_nmos w=0.15u l=0.13u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMPBN1 lat_nb     lat_n      vdd        vdd  sg13_lv_pmos w=0.3u  l=0.13u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNBN1 lat_nb     lat_n      vss        vss  sg13_lv_nmos w=0.15u l=0.13u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* second stage drives the decision latch, about 2 fF with its wire
+XMPBP2 outp       lat_pb     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u  ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNBP2 outp       lat_pb     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPBN2 outn       lat_nb     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u  ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNBN2 outn       lat_nb     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ----------------------------------------------------------------------------
 * Wiring estimates
 * ----------------------------------------------------------------------------
 CWDIP  di_p       vss 2f
 CWDIN  di_n       vss 2f
-CWOP   outp       vss 3f
-CWON   outn       vss 3f
+CWLP   lat_p      vss 3f
+CWLN   lat_n      vss 3f
+CWBP   lat_pb     vss 1f
+CWBN   lat_nb     vss 1f
+CWOP   outp       vss 2f
+CWON   outn       vss 2f
 CWPT   pre_tail   vss 2f
 CWLT   latch_tail vss 2f
 .ends comparator
