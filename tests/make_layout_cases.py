@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+# ============================================================================
+# make_layout_cases.py   small layouts with known rule answers
+# ============================================================================
+"""Write the layouts that test layout/rules.py into a folder (default
+tests/cases/layout). Every case is a plain GDS of rectangles on the kit's
+layers, built so that exactly one answer is expected."""
+
+import os
+import sys
+
+import klayout.db as db
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+VIA1 = (19, 0)
+METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOPMETAL2 = (134, 0)
+
+# input finger geometry (um)
+FINGER_W = 1.0
+FINGER_L = 0.5
+PITCH = 2.0
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("comparator")
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        self.top.shapes(index).insert(db.DBox(x1, y1, x2, y2))
+
+    def label(self, layer, x, y, text):
+        index = self.layout.layer(*layer)
+        self.top.shapes(index).insert(db.DText(text, x, y))
+
+    def write(self, folder):
+        self.layout.write(os.path.join(folder, self.name + ".gds"))
+
+
+# ----------------------------------------------------------------------------
+# Building blocks
+# ----------------------------------------------------------------------------
+def tie(case, x, y):
+    case.box(ACTIV, x, y, x + 1.0, y + 1.0)
+    case.box(PSD, x - 0.2, y - 0.2, x + 1.2, y + 1.2)
+
+
+def nmos(case, x, y):
+    case.box(ACTIV, x, y, x + 1.5, y + 1.0)
+    case.box(GATPOLY, x + 0.5, y - 0.2, x + 1.0, y + 1.2)
+
+
+def input_pair(case, order):
+    """Place PMOS fingers in an n-well, two rows given as 'top/bottom' with
+    'A' for a gate on inp and 'B' for one on inn. Bottom-row gates run down
+    to Metal1 rails below the pair, top-row gates up to rails above, and a
+    Metal2 strap on each side joins the two rails of one net."""
+    rows = order.split("/")
+    width = max(len(row) for row in rows) * PITCH
+    case.box(NWELL, -1.0, -1.0, width + 1.0, 5.0)
+    rails = {("A", 0): -2.5, ("B", 0): -1.5, ("B", 1): 5.5, ("A", 1): 6.5}
+    for (side, row), y in rails.items():
+        x1, x2 = (-2.0, width) if side == "A" else (0.0, width + 2.0)
+        case.box(METAL1, x1, y, x2, y + 0.5)
+    for side, x in (("A", -2.0), ("B", width + 1.5)):
+        case.box(METAL2, x, rails[(side, 0)], x + 0.5, rails[(side, 1)] + 0.5)
+        for row in (0, 1):
+            y = rails[(side, row)]
+            case.box(VIA1, x + 0.15, y + 0.15, x + 0.34, y + 0.34)
+    case.label(METAL1_TEXT, -1.0, rails[("A", 0)] + 0.25, "inp")
+    case.label(METAL1_PIN, width + 1.0, rails[("B", 1)] + 0.25, "inn")
+
+    for row, pattern in enumerate(reversed(rows)):
+        y = 3.0 * row
+        for column, side in enumerate(pattern):
+            x = column * PITCH
+            case.box(ACTIV, x, y, x + FINGER_L + 1.0, y + FINGER_W)
+            case.box(PSD, x - 0.2, y - 0.2, x + FINGER_L + 1.2, y + FINGER_W + 0.2)
+
+            gate_x = x + 0.5
+            rail = rails[(side, row)]
+            if row == 0:
+                case.box(GATPOLY, gate_x, rail, gate_x + FINGER_L, y + FINGER_W + 0.2)
+            else:
+                case.box(GATPOLY, gate_x, y - 0.2, gate_x + FINGER_L, rail + 0.5)
+            case.box(CONT, gate_x + 0.17, rail + 0.17, gate_x + 0.33, rail + 0.33)
+
+
+def two_lines(case, layer, width, run, space, y=0.0):
+    case.box(layer, 0.0, y, run, y + width)
+    case.box(layer, 0.0, y + width + space, run, y + 2 * width + space)
+
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+def passing():
+    case = Case("pass")
+    input_pair(case, "ABBA/BAAB")
+    nmos(case, 0.0, -10.0)
+    tie(case, 5.0, -10.0)
+    two_lines(case, METAL1, 0.5, 5.0, 0.25, y=-20.0)
+    two_lines(case, METAL1, 0.3, 5.0, 0.18, y=-25.0)
+    two_lines(case, METAL2, 0.5, 5.0, 0.25, y=-30.0)
+    two_lines(case, METAL2, 0.5, 1.0, 0.21, y=-35.0)
+    two_lines(case, METAL3, 12.0, 12.0, 0.65, y=-65.0)
+    two_lines(case, TOPMETAL2, 6.0, 60.0, 5.0, y=-100.0)
+    return case
+
+
+def latchup_far():
+    case = Case("lu_b_far")
+    input_pair(case, "ABBA/BAAB")
+    tie(case, 0.0, -10.0)
+    nmos(case, 25.0, -10.0)
+    return case
+
+
+def latchup_no_tie():
+    case = Case("lu_b_no_tie")
+    input_pair(case, "ABBA/BAAB")
+    nmos(case, 0.0, -10.0)
+    return case
+
+
+def wide_case(name, layer, width, run, space):
+    case = Case(name)
+    input_pair(case, "ABBA/BAAB")
+    nmos(case, 0.0, -10.0)
+    tie(case, 5.0, -10.0)
+    two_lines(case, layer, width, run, space, y=-20.0 - 2 * width - space)
+    return case
+
+
+def centroid_shift():
+    # ABAB in both rows puts the inp gates exactly one pitch left of the
+    # inn gates
+    case = Case("centroid_one_pitch")
+    input_pair(case, "ABAB/ABAB")
+    nmos(case, 0.0, -10.0)
+    tie(case, 5.0, -10.0)
+    return case
+
+
+def one_sided():
+    case = Case("no_inn_gate")
+    input_pair(case, "AAAA/AAAA")
+    nmos(case, 0.0, -10.0)
+    tie(case, 5.0, -10.0)
+    return case
+
+
+CASES = [
+    passing,
+    latchup_far,
+    latchup_no_tie,
+    lambda: wide_case("metal1_wide", METAL1, 0.5, 2.0, 0.21),
+    lambda: wide_case("metal1_very_wide", METAL1, 11.0, 11.0, 0.5),
+    lambda: wide_case("metal2_wide", METAL2, 0.5, 2.0, 0.23),
+    lambda: wide_case("metal3_wide", METAL3, 0.5, 2.0, 0.23),
+    lambda: wide_case("metal4_wide", METAL4, 0.5, 2.0, 0.23),
+    lambda: wide_case("metal5_wide", METAL5, 0.5, 2.0, 0.23),
+    lambda: wide_case("metal5_very_wide", METAL5, 11.0, 11.0, 0.5),
+    lambda: wide_case("topmetal2_wide", TOPMETAL2, 6.0, 60.0, 4.0),
+    centroid_shift,
+    one_sided,
+]
+
+
+def main(folder):
+    os.makedirs(folder, exist_ok=True)
+    for build in CASES:
+        build().write(folder)
+
+    with open(os.path.join(folder, "garbled.gds"), "wb") as handle:
+        handle.write(bytes(range(256)) * 4)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join("tests", "cases", "layout"))

@@ -1,0 +1,96 @@
+# ============================================================================
+# test_layout_rules.py   known answers of the layout rule script
+# ============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "layout"
+PITCH = 2.0
+
+
+def python_exe():
+    # the script needs the klayout module, which only PYTHON_EXE carries
+    path = os.environ.get("PYTHON_EXE")
+    assert path, "PYTHON_EXE is not set"
+    return path
+
+
+@pytest.fixture(scope="module")
+def cases():
+    subprocess.run([python_exe(), str(ROOT / "tests" / "make_layout_cases.py"), str(CASES)],
+                   check=True)
+    return CASES
+
+
+def rules(path):
+    result = subprocess.run([python_exe(), str(ROOT / "layout" / "rules.py"), str(path)],
+                            capture_output=True, text=True, timeout=300)
+    figures = dict(re.findall(r"^([\w.]+) = (\S+)$", result.stdout, re.M))
+    return result.returncode, figures, result.stdout
+
+
+def test_passing_layout(cases):
+    status, figures, output = rules(cases / "pass.gds")
+    assert status == 0, output
+    assert output.rstrip().endswith("RULES PASS")
+    assert float(figures["centroid_offset_um"]) < 0.001
+    assert int(figures["plus_gates"]) == 4 and int(figures["minus_gates"]) == 4
+    assert float(figures["lu_b_worst_um"]) == pytest.approx(5.0, abs=0.15)
+
+
+@pytest.mark.parametrize("name, figure", [
+    ("lu_b_far", "lu_b_violations"),
+    ("lu_b_no_tie", "lu_b_violations"),
+    ("metal1_wide", "metal1_space_0.3_1_violations"),
+    ("metal1_very_wide", "metal1_space_10_10_violations"),
+    ("metal2_wide", "metal2_space_0.39_1_violations"),
+    ("metal3_wide", "metal3_space_0.39_1_violations"),
+    ("metal4_wide", "metal4_space_0.39_1_violations"),
+    ("metal5_wide", "metal5_space_0.39_1_violations"),
+    ("metal5_very_wide", "metal5_space_10_10_violations"),
+    ("topmetal2_wide", "topmetal2_space_5_50_violations"),
+])
+def test_rule_violation(cases, name, figure):
+    status, figures, output = rules(cases / f"{name}.gds")
+    assert status != 0, output
+    assert output.rstrip().endswith("RULES FAIL")
+    assert figures[figure] == "1", output
+    others = [key for key, value in figures.items()
+              if key.endswith("_violations") and key != figure and value != "0"]
+    assert others == [], output
+
+
+def test_latchup_distance(cases):
+    _, figures, _ = rules(cases / "lu_b_far.gds")
+    assert float(figures["lu_b_worst_um"]) == pytest.approx(25.5, abs=0.15)
+
+
+def test_centroid_one_pitch(cases):
+    status, figures, output = rules(cases / "centroid_one_pitch.gds")
+    assert status != 0, output
+    assert float(figures["centroid_offset_um"]) == pytest.approx(PITCH, rel=0.05)
+    assert "failed: centroid_offset_um" in output
+
+
+def test_missing_gate_net(cases):
+    status, _, output = rules(cases / "no_inn_gate.gds")
+    assert status != 0
+    assert "no gate on net inn" in output
+
+
+def test_missing_layout(tmp_path):
+    status, _, output = rules(tmp_path / "absent.gds")
+    assert status != 0
+    assert output.rstrip().endswith("RULES FAIL")
+
+
+def test_garbled_layout(cases):
+    status, _, output = rules(cases / "garbled.gds")
+    assert status != 0
+    assert output.rstrip().endswith("RULES FAIL")
