@@ -7,8 +7,9 @@ CONFIG := signoff/adc.toml
 BENCH  ?= adc_dc
 CORNER ?= tt
 SPEED  ?= 1
+SIM_JOBS ?= 1
 
-.PHONY: all netlists logic flow test conversion sim signoff check pending clean
+.PHONY: all netlists logic flow test conversion sim signoff check pending clean crossings mismatch
 
 all: netlists logic flow
 
@@ -52,6 +53,32 @@ sim: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Runs outside CI
+# ----------------------------------------------------------------------------
+# Each bench runs its corners one after another in its own run folder, so
+# make -j runs the benches side by side.
+CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_cold_low_bcs,ff_hot_high_wcs
+CROSSING_BENCHES := comparator_delay comparator_hysteresis comparator_noise \
+                    top_settle sampler_stress top_floor logic_wake adc_wake
+
+crossings: all $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
+	@grep -h "^row \|Error\|error" $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
+
+build/crossings/comparator_hysteresis.log: CROSSING_MODES := 0,1
+build/crossings/%.log: FORCE
+	mkdir -p build/crossings
+	signoff sim crossings/adc.toml $* -j $(SIM_JOBS) --corner $(CROSSING_CORNERS) \
+	    --at speed=$(or $(CROSSING_MODES),1) > $@ 2>&1 || (cat $@; exit 1)
+
+mismatch: all
+	mkdir -p build/mismatch
+	signoff sim mismatch/adc.toml adc_dc -j $(SIM_JOBS) --corner tt --at speed=1 --samples 5 \
+	    > build/mismatch/adc_dc.log 2>&1 || (cat build/mismatch/adc_dc.log; exit 1)
+	@grep -h "offset_lsb\|residual_error_lsb\|code_error_lsb\|^row " build/mismatch/adc_dc.log
+
+FORCE:
 
 pending:
 	@echo "Open items (signoff/pending):"

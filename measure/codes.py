@@ -144,6 +144,16 @@ def worst_error(pairs, vref=1.0):
     return errors[index], index
 
 
+def offset_and_residual(pairs, vref=1.0):
+    """Mean code error (the offset at the input, in LSB) and the largest
+    error left once that offset is subtracted."""
+    if not pairs:
+        raise RecordError("no conversion to judge")
+    errors = [code - ideal_code(differential, vref) for differential, code in pairs]
+    offset = sum(errors) / len(errors)
+    return offset, max(abs(error - offset) for error in errors)
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -157,6 +167,8 @@ def main(arguments=None):
                         help="leading conversions left out of the figure")
     parser.add_argument("--vref", type=float, default=1.0)
     parser.add_argument("--name", default="code_error_lsb")
+    parser.add_argument("--offset", action="store_true",
+                        help="also print the mean error and the rest without it")
     options = parser.parse_args(arguments)
 
     path = options.record
@@ -180,6 +192,10 @@ def main(arguments=None):
               f"ideal {ideal_code(differential, options.vref)}, {role}")
     print(f"worst conversion: {options.skip + index}")
     print(f"{options.name} = {error}")
+    if options.offset:
+        offset, residual = offset_and_residual(judged, options.vref)
+        print(f"offset_lsb = {offset:.3f}")
+        print(f"residual_error_lsb = {residual:.3f}")
     return 0
 
 

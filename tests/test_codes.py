@@ -84,6 +84,22 @@ def test_worst_of_unequal_errors_in_both_orders(errors):
     assert errors[index] == -3
 
 
+def test_offset_and_residual():
+    # errors +1, +1, +3, -1: offset 1, largest rest 2
+    pairs = [(0.0, 513), (0.0, 513), (0.0, 515), (0.0, 511)]
+    offset, residual = codes.offset_and_residual(pairs)
+    assert offset == pytest.approx(1.0)
+    assert residual == pytest.approx(2.0)
+
+
+def test_offset_of_a_shifted_converter_leaves_no_rest():
+    pairs = [(differential, codes.ideal_code(differential) - 2)
+             for differential, _ in KNOWN]
+    offset, residual = codes.offset_and_residual(pairs)
+    assert offset == pytest.approx(-2.0)
+    assert residual == pytest.approx(0.0)
+
+
 # ----------------------------------------------------------------------------
 # Broken records
 # ----------------------------------------------------------------------------
