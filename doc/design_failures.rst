@@ -65,6 +65,20 @@ its cause and the fix that is now in the sources.
    vector passed as false. The noise analysis now runs first, and the check
    reads a count set to zero before it is measured.
 
+3.4 Threshold following the previous decision
+   The NAND decision latch loaded outp and outn with a gate capacitance
+   that depended on its stored state, so the comparator's threshold moved
+   towards the previous decision. comparator_offset, searching from both
+   latch states with the unbuffered comparator, gave a hysteresis of 0.49
+   to 0.53 mV over its 30 samples at tt in fast mode (schematic). It made
+   the four 1-LSB errors of adc_dc at tt in fast mode (291, 446, 729 and
+   151 against 290, 445, 730 and 150), each towards the previous bit's
+   decision at a residue of half an LSB. Each output now drives the
+   decision latch through two minimum inverters inside the comparator, so
+   the latch's state no longer reaches the comparator's nodes. The same
+   search then gave 0.006 mV, which is half of its 12 uV step, at every
+   corner in both modes.
+
 4 Power-down
 ------------
 
