@@ -40,6 +40,21 @@ build/flow/sar_logic.sp: flow/synth.tcl rtl/sar_logic.sv
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
 
 # ----------------------------------------------------------------------------
+# Comparator layout
+# ----------------------------------------------------------------------------
+.PHONY: layout
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl > magic.log 2>&1 < /dev/null
+	test -s $@
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test:

@@ -98,17 +98,4 @@ XMNBP2 outp       lat_pb     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u  ng=1 
 XMPBN2 outn       lat_nb     vdd        vdd  sg13_lv_pmos w=0.6u  l=0.13u  ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNBN2 outn       lat_nb     vss        vss  sg13_lv_nmos w=0.3u  l=0.13u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* ----------------------------------------------------------------------------
-* Wiring estimates
-* ----------------------------------------------------------------------------
-CWDIP  di_p       vss 2f
-CWDIN  di_n       vss 2f
-CWLP   lat_p      vss 3f
-CWLN   lat_n      vss 3f
-CWBP   lat_pb     vss 1f
-CWBN   lat_nb     vss 1f
-CWOP   outp       vss 2f
-CWON   outn       vss 2f
-CWPT   pre_tail   vss 2f
-CWLT   latch_tail vss 2f
 .ends comparator

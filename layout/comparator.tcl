@@ -1,0 +1,547 @@
+# ============================================================================
+# comparator.tcl   Magic layout of the double-tail comparator
+# ============================================================================
+# Run from the output folder:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc comparator.tcl
+
+set cell_name comparator
+set out_dir   [pwd]
+
+# ----------------------------------------------------------------------------
+# Rules and pitches (um)
+# ----------------------------------------------------------------------------
+set grid          0.005
+set device_gap    0.8     ;# diffusion to diffusion within a row
+set track_pitch   0.5     ;# metal3 tracks
+set track_space   0.3     ;# end to end on one track
+set track_min     0.8     ;# keeps metal3 above its minimum area
+set riser_pitch   0.5     ;# metal4 columns
+set half_via      0.1
+set via_cap       0.15    ;# via centre to wire end
+set gate_via_rise 0.25    ;# gate pad centre to its via1
+set subchannel_gap 0.8    ;# gate tracks to contact tracks in one channel
+set row_clearance 0.6     ;# last track to a row, either side
+set tie_height    0.3
+set tie_metal     0.26
+set tie_contact   0.16
+set well_margin   0.3
+set ring_margin   1.0
+set tie_offset    1.0     ;# tie stubs beyond the outermost diffusion
+
+# ----------------------------------------------------------------------------
+# Devices: name, type, w, l, left contact, gate, right contact
+# ----------------------------------------------------------------------------
+# The generator labels the left contact D. A device on the right of the axis
+# gets its contacts swapped, which mirrors it.
+set devices {
+    XMPCK  pmos 2    0.13 clk_b      clk        vdd
+    XMNCK  nmos 1    0.13 clk_b      clk        vss
+    XMPSP  pmos 0.45 0.13 speed_b    speed      vdd
+    XMNSP  nmos 0.3  0.13 speed_b    speed      vss
+    XMPCD  pmos 1    0.13 clk_d      clk_b      vdd
+    XMNCD  nmos 0.5  0.13 clk_d      clk_b      vss
+    XMPT0  pmos 0.5  0.5  pre_tail   clk_b      vdd
+    XMPS1  pmos 2    0.13 pre_wide   speed_b    vdd
+    XMPT1  pmos 2    0.5  pre_tail   clk_b      pre_wide
+    XMPIP1 pmos 2    0.5  di_p       inp        pre_tail
+    XMPIP2 pmos 2    0.5  di_p       inp        pre_tail
+    XMPIP3 pmos 2    0.5  di_p       inp        pre_tail
+    XMPIP4 pmos 2    0.5  di_p       inp        pre_tail
+    XMPIN1 pmos 2    0.5  di_n       inn        pre_tail
+    XMPIN2 pmos 2    0.5  di_n       inn        pre_tail
+    XMPIN3 pmos 2    0.5  di_n       inn        pre_tail
+    XMPIN4 pmos 2    0.5  di_n       inn        pre_tail
+    XMNRP  nmos 0.5  0.13 di_p       clk_b      vss
+    XMNRN  nmos 0.5  0.13 di_n       clk_b      vss
+    XMPRP  pmos 3    0.13 lat_p      di_p       vdd
+    XMPRN  pmos 3    0.13 lat_n      di_n       vdd
+    XMPLP  pmos 1    0.5  lat_p      lat_n      vdd
+    XMPLN  pmos 1    0.5  lat_n      lat_p      vdd
+    XMNLP  nmos 2    0.5  lat_p      lat_n      latch_tail
+    XMNLN  nmos 2    0.5  lat_n      lat_p      latch_tail
+    XMNT0  nmos 0.5  0.5  latch_tail clk_d      vss
+    XMNT1  nmos 2    0.5  latch_tail clk_d      latch_wide
+    XMNS1  nmos 2    0.13 latch_wide speed      vss
+    XMPBP1 pmos 0.3  0.13 lat_pb     lat_p      vdd
+    XMNBP1 nmos 0.15 0.13 lat_pb     lat_p      vss
+    XMPBN1 pmos 0.3  0.13 lat_nb     lat_n      vdd
+    XMNBN1 nmos 0.15 0.13 lat_nb     lat_n      vss
+    XMPBP2 pmos 0.6  0.13 outp       lat_pb     vdd
+    XMNBP2 nmos 0.3  0.13 outp       lat_pb     vss
+    XMPBN2 pmos 0.6  0.13 outn       lat_nb     vdd
+    XMNBN2 nmos 0.3  0.13 outn       lat_nb     vss
+}
+
+# ----------------------------------------------------------------------------
+# Rows, bottom to top
+# ----------------------------------------------------------------------------
+# Each row is a device on the axis ("" for none) and the pairs placed
+# outward from it, left and right. The tails sit on the axis, and the input
+# pair is a common-centroid quad (inp fingers A, inn fingers B):
+#   row 3   B A A B
+#   row 2   A B B A
+set rows {
+    {XMNT1 {{XMNT0 XMNS1} {XMNRP XMNRN} {XMNLP XMNLN} {XMNBP1 XMNBN1}
+            {XMNBP2 XMNBN2} {XMNCD XMNSP} {XMNCK ""}}}
+    {XMPT1 {{XMPT0 XMPS1} {XMPRP XMPRN} {XMPLP XMPLN} {XMPBP1 XMPBN1}
+            {XMPBP2 XMPBN2} {XMPCD XMPSP} {XMPCK ""}}}
+    {""    {{XMPIN1 XMPIN2} {XMPIP1 XMPIP2}}}
+    {""    {{XMPIP3 XMPIP4} {XMPIN3 XMPIN4}}}
+}
+set ports {clk inp inn speed outp outn vdd vss}
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+proc snap {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc draw {layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc draw_via {layer x y} {
+    global half_via
+    draw $layer [expr {$x - $half_via}] [expr {$y - $half_via}] \
+        [expr {$x + $half_via}] [expr {$y + $half_via}]
+}
+
+# vertical wire of one metal between two heights, capped past both ends
+proc draw_column {layer x y1 y2} {
+    global half_via via_cap
+    set low  [expr {min($y1, $y2) - $via_cap}]
+    set high [expr {max($y1, $y2) + $via_cap}]
+    draw $layer [expr {$x - $half_via}] $low [expr {$x + $half_via}] $high
+}
+
+# ----------------------------------------------------------------------------
+# Device generation
+# ----------------------------------------------------------------------------
+# One generated cell per size. Its label positions give the contact and gate
+# centres, read back from the saved cell.
+load $cell_name
+box 0 0 0 0
+
+array set device_cell {}
+proc device_cell {type w l} {
+    global device_cell out_dir cell_name
+    set key $type/$w/$l
+    if {[info exists device_cell($key)]} {
+        return $device_cell($key)
+    }
+    box 0 0 0 0
+    # Gate vias are drawn here instead, above the pad, because the
+    # generator's own via sits too close to the contact vias of short devices.
+    magic::gencell sg13g2::sg13_lv_$type probe w $w l $l nf 1 m 1 \
+        topc 1 botc 0 viagate 0 guard 0
+    set def [instance list celldef probe]
+    select cell probe
+    delete
+    load $def
+    save $out_dir/$def
+    load $cell_name
+
+    set handle [open $out_dir/$def.mag]
+    set text [read $handle]
+    close $handle
+    set scale 0.005
+    foreach line [split $text \n] {
+        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) -?\d+ -?\d+ \d+ (\S+)$} \
+                $line -> x y name]} {
+            set position($name) [list [expr {$x * $scale}] [expr {$y * $scale}]]
+        }
+    }
+    set info [dict create def $def \
+        left_x  [lindex $position(D) 0] \
+        right_x [lindex $position(S) 0] \
+        contact_y [lindex $position(D) 1] \
+        gate_y  [lindex $position(G) 1] \
+        height  [expr {max($w, 0.3)}]]
+    dict set info half_width [expr {max(-[dict get $info left_x], \
+        [dict get $info right_x]) + 0.15}]
+    set device_cell($key) $info
+    return $info
+}
+
+array set device {}
+foreach {name type w l left gate right} $devices {
+    set device($name) [dict merge [device_cell $type $w $l] \
+        [dict create type $type left_net $left gate_net $gate right_net $right]]
+}
+
+# ----------------------------------------------------------------------------
+# Horizontal placement
+# ----------------------------------------------------------------------------
+proc half_width {name} {
+    global device
+    if {$name eq ""} { return 0.0 }
+    return [dict get $device($name) half_width]
+}
+
+set row_index 0
+foreach row $rows {
+    lassign $row centre pairs
+    set edge [expr {$centre eq "" ? $device_gap / 2.0 - $device_gap \
+                                  : [half_width $centre]}]
+    if {$centre ne ""} {
+        dict set device($centre) x 0.0
+        dict set device($centre) row $row_index
+        dict set device($centre) mirror 0
+    }
+    foreach pair $pairs {
+        lassign $pair left right
+        set slot [expr {max([half_width $left], [half_width $right])}]
+        set offset [expr {$edge + $device_gap + $slot}]
+        if {$left ne ""} {
+            dict set device($left) x [expr {-$offset}]
+            dict set device($left) row $row_index
+            dict set device($left) mirror 0
+        }
+        if {$right ne ""} {
+            dict set device($right) x $offset
+            dict set device($right) row $row_index
+            dict set device($right) mirror 1
+        }
+        set edge [expr {$offset + $slot}]
+    }
+    incr row_index
+}
+set row_count $row_index
+
+set x_min 0.0
+set x_max 0.0
+foreach name [array names device] {
+    set x [dict get $device($name) x]
+    set half [dict get $device($name) half_width]
+    set x_min [expr {min($x_min, $x - $half)}]
+    set x_max [expr {max($x_max, $x + $half)}]
+}
+set tie_left  [expr {$x_min - $tie_offset}]
+set tie_right [expr {$x_max + $tie_offset}]
+
+# ----------------------------------------------------------------------------
+# Terminals by channel
+# ----------------------------------------------------------------------------
+# Channel k lies below row k. Gates rise into the channel above their row and
+# contacts drop into the channel below, so each channel has a gate part
+# (lower tracks) and a contact part (upper tracks), and no two metal2 columns
+# of one channel overlap in height.
+proc add_terminal {channel part net x kind name} {
+    global terminals
+    lappend terminals($channel,$part) [list $net $x $kind $name]
+}
+
+array set terminals {}
+for {set k 0} {$k <= $row_count} {incr k} {
+    set terminals($k,gate) {}
+    set terminals($k,contact) {}
+}
+foreach name [lsort [array names device]] {
+    set info $device($name)
+    set row [dict get $info row]
+    set x [dict get $info x]
+    set left_net [dict get $info left_net]
+    set right_net [dict get $info right_net]
+    if {[dict get $info mirror]} {
+        lassign [list $right_net $left_net] left_net right_net
+    }
+    add_terminal $row contact $left_net \
+        [expr {$x + [dict get $info left_x]}] contact $name
+    add_terminal $row contact $right_net \
+        [expr {$x + [dict get $info right_x]}] contact $name
+    add_terminal [expr {$row + 1}] gate [dict get $info gate_net] $x gate $name
+}
+
+# substrate ring into the bottom channel, well ties into the first PMOS
+# channel and the top one
+foreach x [list $tie_left $tie_right] {
+    add_terminal 0 gate vss $x ring ring
+    add_terminal 1 gate vdd $x well well_bottom
+    add_terminal $row_count gate vdd $x well well_top
+}
+
+# ----------------------------------------------------------------------------
+# Metal4 risers
+# ----------------------------------------------------------------------------
+# A net that reaches more than one part of a channel gets one metal4 column,
+# on a free place of the riser grid next to the median of its terminals.
+array set net_parts {}
+array set net_xs {}
+foreach key [array names terminals] {
+    foreach terminal $terminals($key) {
+        lassign $terminal net x
+        lappend net_xs($net) $x
+        if {![info exists net_parts($net)] || [lsearch $net_parts($net) $key] < 0} {
+            lappend net_parts($net) $key
+        }
+    }
+}
+
+array set riser {}
+set taken {}
+foreach net [lsort [array names net_parts]] {
+    if {[llength $net_parts($net)] < 2} { continue }
+    set xs [lsort -real $net_xs($net)]
+    set median [lindex $xs [expr {[llength $xs] / 2}]]
+    set base [expr {round($median / $riser_pitch)}]
+    for {set step 0} {1} {incr step} {
+        foreach candidate [list [expr {$base + $step}] [expr {$base - $step}]] {
+            if {[lsearch $taken $candidate] < 0} { break }
+            set candidate ""
+        }
+        if {$candidate ne ""} { break }
+    }
+    lappend taken $candidate
+    set riser($net) [expr {$candidate * $riser_pitch}]
+}
+
+# ----------------------------------------------------------------------------
+# Track assignment
+# ----------------------------------------------------------------------------
+# Left-edge packing: nets of one part whose spans do not meet share a track.
+array set track_of {}
+array set track_count {}
+array set span {}
+foreach key [array names terminals] {
+    set nets {}
+    foreach terminal $terminals($key) {
+        lassign $terminal net x
+        if {![info exists low($key,$net)]} {
+            set low($key,$net) $x
+            set high($key,$net) $x
+            lappend nets $net
+        }
+        set low($key,$net) [expr {min($low($key,$net), $x)}]
+        set high($key,$net) [expr {max($high($key,$net), $x)}]
+    }
+    set order {}
+    foreach net $nets {
+        if {[info exists riser($net)]} {
+            set low($key,$net) [expr {min($low($key,$net), $riser($net))}]
+            set high($key,$net) [expr {max($high($key,$net), $riser($net))}]
+        }
+        set start [expr {$low($key,$net) - $via_cap}]
+        set end [expr {$high($key,$net) + $via_cap}]
+        if {$end - $start < $track_min} {
+            set middle [expr {($start + $end) / 2.0}]
+            set start [expr {$middle - $track_min / 2.0}]
+            set end [expr {$middle + $track_min / 2.0}]
+        }
+        set span($key,$net) [list $start $end]
+        lappend order [list $start $net]
+    }
+    set track_ends {}
+    foreach item [lsort -real -index 0 $order] {
+        lassign $item start net
+        set chosen -1
+        for {set t 0} {$t < [llength $track_ends]} {incr t} {
+            if {[lindex $track_ends $t] + $track_space <= $start} {
+                set chosen $t
+                break
+            }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $track_ends]
+            lappend track_ends 0
+        }
+        lset track_ends $chosen [lindex $span($key,$net) 1]
+        set track_of($key,$net) $chosen
+    }
+    set track_count($key) [llength $track_ends]
+}
+
+# ----------------------------------------------------------------------------
+# Vertical placement
+# ----------------------------------------------------------------------------
+# Rows are aligned on the bottom of their diffusion. A row's top is the cap of
+# its highest gate via.
+proc row_extent {row} {
+    global device gate_via_rise half_via via_cap
+    set top -1e9
+    foreach name [array names device] {
+        set info $device($name)
+        if {[dict get $info row] != $row} { continue }
+        set diff_bottom [expr {[dict get $info contact_y] - [dict get $info height] / 2.0}]
+        set gate_top [expr {[dict get $info gate_y] + $gate_via_rise + $via_cap - $diff_bottom}]
+        set top [expr {max($top, $gate_top)}]
+    }
+    return $top
+}
+
+set ring_y 0.0
+set y [expr {$ring_y + $ring_margin}]
+array set track_base {}
+array set row_base {}
+for {set k 0} {$k <= $row_count} {incr k} {
+    set track_base($k,gate) $y
+    set y [expr {$y + $track_count($k,gate) * $track_pitch}]
+    if {$k == 1} {
+        set well_bottom_tie [expr {$y - $track_pitch + $subchannel_gap}]
+        set y [expr {$well_bottom_tie + $subchannel_gap}]
+    } elseif {$k == $row_count} {
+        set well_top_tie [expr {$y - $track_pitch + $subchannel_gap}]
+        set y [expr {$well_top_tie + $tie_height / 2.0}]
+        break
+    } elseif {$track_count($k,gate) > 0} {
+        set y [expr {$y - $track_pitch + $subchannel_gap}]
+    }
+    set track_base($k,contact) $y
+    set y [expr {$y + ($track_count($k,contact) - 1) * $track_pitch + $row_clearance}]
+    set row_base($k) $y
+    set y [expr {$y + [row_extent $k] + $row_clearance}]
+}
+set ring_top [expr {$y + $well_margin + $ring_margin}]
+
+proc track_y {channel part net} {
+    global track_base track_of track_pitch
+    return [expr {$track_base($channel,$part) + $track_of($channel,$part,$net) * $track_pitch}]
+}
+
+# ----------------------------------------------------------------------------
+# Device instances
+# ----------------------------------------------------------------------------
+foreach name [lsort [array names device]] {
+    set info $device($name)
+    set row [dict get $info row]
+    set origin_y [expr {$row_base($row) - [dict get $info contact_y] \
+        + [dict get $info height] / 2.0}]
+    dict set device($name) origin_y $origin_y
+    set x [dict get $info x]
+    box [snap $x]um [snap $origin_y]um [snap $x]um [snap $origin_y]um
+    getcell [dict get $info def] child 0 0
+    identify $name
+}
+
+# ----------------------------------------------------------------------------
+# Stubs, tracks and risers
+# ----------------------------------------------------------------------------
+foreach key [array names terminals] {
+    lassign [split $key ,] channel part
+    foreach terminal $terminals($key) {
+        lassign $terminal net x kind name
+        set track [track_y $channel $part $net]
+        switch $kind {
+            contact {
+                set info $device($name)
+                set from [expr {[dict get $info origin_y] + [dict get $info contact_y]}]
+                # the generator's contact metal of a narrow device is under
+                # the metal1 minimum area, so it is lengthened downward
+                draw metal1 [expr {$x - 0.13}] \
+                    [expr {$from - [dict get $info height] / 2.0 - 0.2}] \
+                    [expr {$x + 0.13}] $from
+            }
+            gate {
+                set info $device($name)
+                set pad [expr {[dict get $info origin_y] + [dict get $info gate_y]}]
+                set from [expr {$pad + $gate_via_rise}]
+                draw metal1 [expr {$x - 0.15}] [expr {$pad - 0.08}] \
+                    [expr {$x + 0.15}] [expr {$from + $via_cap}]
+                draw_via via1 $x $from
+            }
+            ring {
+                set from [expr {$ring_y}]
+                draw_via via1 $x $from
+            }
+            well {
+                set from [expr {$name eq "well_top" ? $well_top_tie : $well_bottom_tie}]
+                draw_via via1 $x $from
+            }
+        }
+        draw_column metal2 $x $from $track
+        draw_via via2 $x $track
+    }
+    foreach net_key [array names track_of $key,*] {
+        set net [lindex [split $net_key ,] 2]
+        lassign $span($key,$net) start end
+        set track [track_y $channel $part $net]
+        draw metal3 $start [expr {$track - $half_via}] $end [expr {$track + $half_via}]
+    }
+}
+
+foreach net [array names riser] {
+    set x $riser($net)
+    set tracks {}
+    foreach key $net_parts($net) {
+        lassign [split $key ,] channel part
+        set track [track_y $channel $part $net]
+        lappend tracks $track
+        draw_via via3 $x $track
+    }
+    set tracks [lsort -real $tracks]
+    draw_column metal4 $x [lindex $tracks 0] [lindex $tracks end]
+}
+
+# ----------------------------------------------------------------------------
+# Wells and ties
+# ----------------------------------------------------------------------------
+proc draw_tie {diffusion contact x1 x2 y} {
+    global tie_height tie_metal tie_contact
+    draw $diffusion $x1 [expr {$y - $tie_height / 2.0}] $x2 [expr {$y + $tie_height / 2.0}]
+    draw metal1 [expr {$x1 + 0.02}] [expr {$y - $tie_metal / 2.0}] \
+        [expr {$x2 - 0.02}] [expr {$y + $tie_metal / 2.0}]
+    draw $contact [expr {$x1 + 0.07}] [expr {$y - $tie_contact / 2.0}] \
+        [expr {$x2 - 0.07}] [expr {$y + $tie_contact / 2.0}]
+}
+
+proc draw_tie_column {diffusion contact x y1 y2} {
+    global tie_height tie_metal tie_contact
+    draw $diffusion [expr {$x - $tie_height / 2.0}] $y1 [expr {$x + $tie_height / 2.0}] $y2
+    draw metal1 [expr {$x - $tie_metal / 2.0}] [expr {$y1 + 0.02}] \
+        [expr {$x + $tie_metal / 2.0}] [expr {$y2 - 0.02}]
+    draw $contact [expr {$x - $tie_contact / 2.0}] [expr {$y1 + 0.07}] \
+        [expr {$x + $tie_contact / 2.0}] [expr {$y2 - 0.07}]
+}
+
+set well_left  [expr {$tie_left - $well_margin - $tie_height}]
+set well_right [expr {$tie_right + $well_margin + $tie_height}]
+draw nwell $well_left [expr {$well_bottom_tie - $tie_height / 2.0 - $well_margin}] \
+    $well_right [expr {$well_top_tie + $tie_height / 2.0 + $well_margin}]
+foreach tie_y [list $well_bottom_tie $well_top_tie] {
+    draw_tie nsd nsc [expr {$tie_left - $tie_height}] [expr {$tie_right + $tie_height}] $tie_y
+}
+
+# substrate ring
+set ring_left  [expr {$well_left - $ring_margin}]
+set ring_right [expr {$well_right + $ring_margin}]
+set half_tie [expr {$tie_height / 2.0}]
+draw_tie psd psc [expr {$ring_left - $half_tie}] [expr {$ring_right + $half_tie}] $ring_y
+draw_tie psd psc [expr {$ring_left - $half_tie}] [expr {$ring_right + $half_tie}] $ring_top
+draw_tie_column psd psc $ring_left [expr {$ring_y - $half_tie}] [expr {$ring_top + $half_tie}]
+draw_tie_column psd psc $ring_right [expr {$ring_y - $half_tie}] [expr {$ring_top + $half_tie}]
+
+# ----------------------------------------------------------------------------
+# Port labels
+# ----------------------------------------------------------------------------
+# Each port is labelled on its widest track.
+set index 1
+foreach port $ports {
+    set best ""
+    set best_length 0
+    foreach net_key [array names track_of *,$port] {
+        lassign [split $net_key ,] channel part
+        lassign $span($channel,$part,$port) start end
+        if {$end - $start > $best_length} {
+            set best_length [expr {$end - $start}]
+            set best [list $channel $part $start $end]
+        }
+    }
+    lassign $best channel part start end
+    set track [track_y $channel $part $port]
+    box [snap $start]um [snap [expr {$track - $half_via}]]um \
+        [snap $end]um [snap [expr {$track + $half_via}]]um
+    label $port c metal3
+    port make $index
+    incr index
+}
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+select top cell
+cellname delete "(UNNAMED)"
+writeall force
+gds write $out_dir/$cell_name.gds
+quit -noprompt
