@@ -219,8 +219,8 @@ foreach name [array names device] {
     set x_min [expr {min($x_min, $x - $half)}]
     set x_max [expr {max($x_max, $x + $half)}]
 }
-set tie_left  [expr {$x_min - $tie_offset}]
-set tie_right [expr {$x_max + $tie_offset}]
+set tie_right [expr {max(-$x_min, $x_max) + $tie_offset}]
+set tie_left  [expr {-$tie_right}]
 
 # ----------------------------------------------------------------------------
 # Terminals by channel
@@ -264,10 +264,32 @@ foreach x [list $tie_left $tie_right] {
 }
 
 # ----------------------------------------------------------------------------
+# Mirror symmetry
+# ----------------------------------------------------------------------------
+# The routing is mirrored about the axis, so that each side of the comparator
+# sees the same wiring capacitance. A pair net maps onto its partner, and
+# every other net onto itself.
+array set partner {
+    di_p  di_n   di_n  di_p   lat_p  lat_n  lat_n  lat_p
+    lat_pb lat_nb lat_nb lat_pb outp outn  outn  outp
+    inp   inn    inn   inp
+}
+proc partner {net} {
+    global partner
+    if {[info exists partner($net)]} { return $partner($net) }
+    return $net
+}
+proc is_left_of_pair {net} {
+    return [expr {[partner $net] ne $net && [string compare $net [partner $net]] > 0}]
+}
+
+# ----------------------------------------------------------------------------
 # Metal4 risers
 # ----------------------------------------------------------------------------
-# A net that reaches more than one part of a channel gets one metal4 column,
-# on a free place of the riser grid next to the median of its terminals.
+# A net that reaches more than one part of a channel gets metal4 columns on
+# the riser grid, near the median of its terminals: one on the left for a
+# pair net (its partner takes the mirror place), and a mirrored two for any
+# other net.
 array set net_parts {}
 array set net_xs {}
 foreach key [array names terminals] {
@@ -283,59 +305,104 @@ foreach key [array names terminals] {
 array set riser {}
 set taken {}
 foreach net [lsort [array names net_parts]] {
-    if {[llength $net_parts($net)] < 2} { continue }
-    set xs [lsort -real $net_xs($net)]
+    if {[llength $net_parts($net)] < 2 || [info exists riser($net)]} { continue }
+    set pair_net [expr {[partner $net] ne $net}]
+    if {$pair_net && ![is_left_of_pair $net]} { continue }
+    set xs {}
+    foreach x $net_xs($net) {
+        if {!$pair_net || $x < 0} { lappend xs [expr {abs($x)}] }
+    }
+    set xs [lsort -real $xs]
     set median [lindex $xs [expr {[llength $xs] / 2}]]
-    set base [expr {round($median / $riser_pitch)}]
+    set base [expr {max(1, round($median / $riser_pitch))}]
     for {set step 0} {1} {incr step} {
-        foreach candidate [list [expr {$base + $step}] [expr {$base - $step}]] {
-            if {[lsearch $taken $candidate] < 0} { break }
-            set candidate ""
+        set candidate ""
+        foreach trial [list [expr {$base + $step}] [expr {$base - $step}]] {
+            if {$trial >= 1 && [lsearch $taken $trial] < 0} {
+                set candidate $trial
+                break
+            }
         }
         if {$candidate ne ""} { break }
     }
     lappend taken $candidate
-    set riser($net) [expr {$candidate * $riser_pitch}]
+    set x [expr {$candidate * $riser_pitch}]
+    if {$pair_net} {
+        set riser($net) [list [expr {-$x}]]
+        set riser([partner $net]) [list $x]
+    } else {
+        set riser($net) [list [expr {-$x}] $x]
+    }
 }
 
 # ----------------------------------------------------------------------------
 # Track assignment
 # ----------------------------------------------------------------------------
-# Left-edge packing: nets of one part whose spans do not meet share a track.
+# Every track is symmetric. A pair whose left net stays left of the axis
+# shares one track with its partner, and any other net gets a span symmetric
+# about the axis. Tracks are packed by left-edge on the left half.
 array set track_of {}
 array set track_count {}
 array set span {}
 foreach key [array names terminals] {
+    lassign [split $key ,] channel part
+    array unset low
+    array unset high
     set nets {}
     foreach terminal $terminals($key) {
         lassign $terminal net x
-        if {![info exists low($key,$net)]} {
-            set low($key,$net) $x
-            set high($key,$net) $x
+        if {![info exists low($net)]} {
+            set low($net) $x
+            set high($net) $x
             lappend nets $net
         }
-        set low($key,$net) [expr {min($low($key,$net), $x)}]
-        set high($key,$net) [expr {max($high($key,$net), $x)}]
+        set low($net) [expr {min($low($net), $x)}]
+        set high($net) [expr {max($high($net), $x)}]
     }
-    set order {}
     foreach net $nets {
         if {[info exists riser($net)]} {
-            set low($key,$net) [expr {min($low($key,$net), $riser($net))}]
-            set high($key,$net) [expr {max($high($key,$net), $riser($net))}]
+            foreach x $riser($net) {
+                set low($net) [expr {min($low($net), $x)}]
+                set high($net) [expr {max($high($net), $x)}]
+            }
         }
-        set start [expr {$low($key,$net) - $via_cap}]
-        set end [expr {$high($key,$net) + $via_cap}]
-        if {$end - $start < $track_min} {
-            set middle [expr {($start + $end) / 2.0}]
-            set start [expr {$middle - $track_min / 2.0}]
-            set end [expr {$middle + $track_min / 2.0}]
-        }
-        set span($key,$net) [list $start $end]
-        lappend order [list $start $net]
+        set low($net) [expr {$low($net) - $via_cap}]
+        set high($net) [expr {$high($net) + $via_cap}]
     }
+
+    # items: footprint start, footprint end, nets on the track
+    set items {}
+    foreach net [lsort $nets] {
+        set other [partner $net]
+        if {$other ne $net && ![is_left_of_pair $net]} { continue }
+        set start $low($net)
+        set end $high($net)
+        if {$other ne $net && [info exists low($other)]} {
+            set start [expr {min($start, -$high($other))}]
+            set end [expr {max($end, -$low($other))}]
+        }
+        set end [expr {max($end, $start + $track_min)}]
+        if {$other ne $net && $end + $track_space / 2.0 <= 0} {
+            set span($key,$net) [list $start $end]
+            set span($key,$other) [list [expr {-$end}] [expr {-$start}]]
+            lappend items [list $start $end [list $net $other]]
+        } else {
+            set reach [expr {max(abs($start), abs($end), $track_min / 2.0)}]
+            set order [list $net]
+            if {$other ne $net} {
+                # alternate the order of a split pair from channel to channel
+                set order [expr {$channel % 2 ? [list $other $net] : [list $net $other]}]
+            }
+            foreach member $order {
+                set span($key,$member) [list [expr {-$reach}] $reach]
+                lappend items [list [expr {-$reach}] 0 [list $member]]
+            }
+        }
+    }
+
     set track_ends {}
-    foreach item [lsort -real -index 0 $order] {
-        lassign $item start net
+    foreach item [lsort -real -index 0 $items] {
+        lassign $item start end members
         set chosen -1
         for {set t 0} {$t < [llength $track_ends]} {incr t} {
             if {[lindex $track_ends $t] + $track_space <= $start} {
@@ -347,8 +414,10 @@ foreach key [array names terminals] {
             set chosen [llength $track_ends]
             lappend track_ends 0
         }
-        lset track_ends $chosen [lindex $span($key,$net) 1]
-        set track_of($key,$net) $chosen
+        lset track_ends $chosen $end
+        foreach member $members {
+            set track_of($key,$member) $chosen
+        }
     }
     set track_count($key) [llength $track_ends]
 }
@@ -462,16 +531,17 @@ foreach key [array names terminals] {
 }
 
 foreach net [array names riser] {
-    set x $riser($net)
-    set tracks {}
-    foreach key $net_parts($net) {
-        lassign [split $key ,] channel part
-        set track [track_y $channel $part $net]
-        lappend tracks $track
-        draw_via via3 $x $track
+    foreach x $riser($net) {
+        set tracks {}
+        foreach key $net_parts($net) {
+            lassign [split $key ,] channel part
+            set track [track_y $channel $part $net]
+            lappend tracks $track
+            draw_via via3 $x $track
+        }
+        set tracks [lsort -real $tracks]
+        draw_column metal4 $x [lindex $tracks 0] [lindex $tracks end]
     }
-    set tracks [lsort -real $tracks]
-    draw_column metal4 $x [lindex $tracks 0] [lindex $tracks end]
 }
 
 # ----------------------------------------------------------------------------
