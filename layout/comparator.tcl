@@ -78,16 +78,21 @@ set devices {
 # Each row is a device on the axis ("" for none) and the pairs placed
 # outward from it, left and right. The tails sit on the axis, and the input
 # pair is a common-centroid quad (inp fingers A, inn fingers B):
-#   row 3   B A A B
-#   row 2   A B B A
+#   row 4   B A A B
+#   row 3   A B B A
+# The clock and mode inverters have one side only, so they take the outer
+# rows, away from the differential nets.
 set rows {
+    {XMNCK {{XMNCD XMNSP}}}
     {XMNT1 {{XMNT0 XMNS1} {XMNRP XMNRN} {XMNLP XMNLN} {XMNBP1 XMNBN1}
-            {XMNBP2 XMNBN2} {XMNCD XMNSP} {XMNCK ""}}}
+            {XMNBP2 XMNBN2}}}
     {XMPT1 {{XMPT0 XMPS1} {XMPRP XMPRN} {XMPLP XMPLN} {XMPBP1 XMPBN1}
-            {XMPBP2 XMPBN2} {XMPCD XMPSP} {XMPCK ""}}}
+            {XMPBP2 XMPBN2}}}
     {""    {{XMPIN1 XMPIN2} {XMPIP1 XMPIP2}}}
     {""    {{XMPIP3 XMPIP4} {XMPIN3 XMPIN4}}}
+    {XMPCK {{XMPCD XMPSP}}}
 }
+set first_pmos_row 2
 set ports {clk inp inn speed outp outn vdd vss}
 
 # ----------------------------------------------------------------------------
@@ -259,7 +264,7 @@ foreach name [lsort [array names device]] {
 # channel and the top one
 foreach x [list $tie_left $tie_right] {
     add_terminal 0 gate vss $x ring ring
-    add_terminal 1 gate vdd $x well well_bottom
+    add_terminal $first_pmos_row gate vdd $x well well_bottom
     add_terminal $row_count gate vdd $x well well_top
 }
 
@@ -344,6 +349,7 @@ foreach net [lsort [array names net_parts]] {
 array set track_of {}
 array set track_count {}
 array set span {}
+array set shields {}
 foreach key [array names terminals] {
     lassign [split $key ,] channel part
     array unset low
@@ -372,6 +378,7 @@ foreach key [array names terminals] {
 
     # items: footprint start, footprint end, nets on the track
     set items {}
+    set blocks {}
     foreach net [lsort $nets] {
         set other [partner $net]
         if {$other ne $net && ![is_left_of_pair $net]} { continue }
@@ -388,14 +395,16 @@ foreach key [array names terminals] {
             lappend items [list $start $end [list $net $other]]
         } else {
             set reach [expr {max(abs($start), abs($end), $track_min / 2.0)}]
-            set order [list $net]
-            if {$other ne $net} {
+            if {$other eq $net} {
+                set span($key,$net) [list [expr {-$reach}] $reach]
+                lappend items [list [expr {-$reach}] 0 [list $net]]
+            } else {
                 # alternate the order of a split pair from channel to channel
                 set order [expr {$channel % 2 ? [list $other $net] : [list $net $other]}]
-            }
-            foreach member $order {
-                set span($key,$member) [list [expr {-$reach}] $reach]
-                lappend items [list [expr {-$reach}] 0 [list $member]]
+                foreach member $order {
+                    set span($key,$member) [list [expr {-$reach}] $reach]
+                }
+                lappend blocks [list $reach $order]
             }
         }
     }
@@ -419,7 +428,21 @@ foreach key [array names terminals] {
             set track_of($key,$member) $chosen
         }
     }
-    set track_count($key) [llength $track_ends]
+    # A pair that crosses the axis is split over two tracks, between two
+    # shield tracks of vdd, so that both of its nets have the same neighbours.
+    set shields($key) {}
+    set next [llength $track_ends]
+    foreach block $blocks {
+        lassign $block reach order
+        foreach x $riser(vdd) {
+            set reach [expr {max($reach, abs($x) + $via_cap)}]
+        }
+        lappend shields($key) [list $next $reach] [list [expr {$next + 3}] $reach]
+        set track_of($key,[lindex $order 0]) [expr {$next + 1}]
+        set track_of($key,[lindex $order 1]) [expr {$next + 2}]
+        incr next 4
+    }
+    set track_count($key) $next
 }
 
 # ----------------------------------------------------------------------------
@@ -447,7 +470,7 @@ array set row_base {}
 for {set k 0} {$k <= $row_count} {incr k} {
     set track_base($k,gate) $y
     set y [expr {$y + $track_count($k,gate) * $track_pitch}]
-    if {$k == 1} {
+    if {$k == $first_pmos_row} {
         set well_bottom_tie [expr {$y - $track_pitch + $subchannel_gap}]
         set y [expr {$well_bottom_tie + $subchannel_gap}]
     } elseif {$k == $row_count} {
@@ -530,13 +553,28 @@ foreach key [array names terminals] {
     }
 }
 
+set shield_tracks {}
+foreach key [array names shields] {
+    lassign [split $key ,] channel part
+    foreach shield $shields($key) {
+        lassign $shield index reach
+        set track [expr {$track_base($channel,$part) + $index * $track_pitch}]
+        draw metal3 [expr {-$reach}] [expr {$track - $half_via}] $reach [expr {$track + $half_via}]
+        lappend shield_tracks $track
+    }
+}
+
 foreach net [array names riser] {
     foreach x $riser($net) {
         set tracks {}
         foreach key $net_parts($net) {
             lassign [split $key ,] channel part
-            set track [track_y $channel $part $net]
-            lappend tracks $track
+            lappend tracks [track_y $channel $part $net]
+        }
+        if {$net eq "vdd"} {
+            set tracks [concat $tracks $shield_tracks]
+        }
+        foreach track $tracks {
             draw_via via3 $x $track
         }
         set tracks [lsort -real $tracks]
