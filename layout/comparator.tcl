@@ -12,6 +12,7 @@ set out_dir   [pwd]
 # ----------------------------------------------------------------------------
 set grid          0.005
 set device_gap    0.8     ;# diffusion to diffusion within a row
+set contact_reach 0.15    ;# contact centre to diffusion edge
 set track_pitch   0.5     ;# metal3 tracks
 set track_space   0.3     ;# end to end on one track
 set track_min     0.8     ;# keeps metal3 above its minimum area
@@ -132,7 +133,7 @@ box 0 0 0 0
 
 array set device_cell {}
 proc device_cell {type w l} {
-    global device_cell out_dir cell_name
+    global device_cell out_dir cell_name grid contact_reach
     set key $type/$w/$l
     if {[info exists device_cell($key)]} {
         return $device_cell($key)
@@ -152,11 +153,10 @@ proc device_cell {type w l} {
     set handle [open $out_dir/$def.mag]
     set text [read $handle]
     close $handle
-    set scale 0.005
     foreach line [split $text \n] {
         if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) -?\d+ -?\d+ \d+ (\S+)$} \
                 $line -> x y name]} {
-            set position($name) [list [expr {$x * $scale}] [expr {$y * $scale}]]
+            set position($name) [list [expr {$x * $grid}] [expr {$y * $grid}]]
         }
     }
     set info [dict create def $def \
@@ -166,7 +166,7 @@ proc device_cell {type w l} {
         gate_y  [lindex $position(G) 1] \
         height  [expr {max($w, 0.3)}]]
     dict set info half_width [expr {max(-[dict get $info left_x], \
-        [dict get $info right_x]) + 0.15}]
+        [dict get $info right_x]) + $contact_reach}]
     set device_cell($key) $info
     return $info
 }
@@ -189,8 +189,7 @@ proc half_width {name} {
 set row_index 0
 foreach row $rows {
     lassign $row centre pairs
-    set edge [expr {$centre eq "" ? $device_gap / 2.0 - $device_gap \
-                                  : [half_width $centre]}]
+    set edge [expr {$centre eq "" ? -$device_gap / 2.0 : [half_width $centre]}]
     if {$centre ne ""} {
         dict set device($centre) x 0.0
         dict set device($centre) row $row_index
@@ -451,7 +450,7 @@ foreach key [array names terminals] {
 # Rows are aligned on the bottom of their diffusion. A row's top is the cap of
 # its highest gate via.
 proc row_extent {row} {
-    global device gate_via_rise half_via via_cap
+    global device gate_via_rise via_cap
     set top -1e9
     foreach name [array names device] {
         set info $device($name)
