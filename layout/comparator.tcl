@@ -283,6 +283,7 @@ proc partner {net} {
     if {[info exists partner($net)]} { return $partner($net) }
     return $net
 }
+# the _p (or inp) net of a pair takes the left side
 proc is_left_of_pair {net} {
     return [expr {[partner $net] ne $net && [string compare $net [partner $net]] > 0}]
 }
