@@ -9,9 +9,9 @@ CORNER ?= tt
 SPEED  ?= 1
 SIM_JOBS ?= 1
 
-.PHONY: all netlists logic flow test conversion sim signoff check pending clean crossings mismatch
+.PHONY: all netlists logic flow layout layout-rules test conversion sim signoff check pending clean crossings mismatch
 
-all: netlists logic flow
+all: netlists logic flow layout
 
 # ----------------------------------------------------------------------------
 # Generated netlists
@@ -54,6 +54,13 @@ build/layout/comparator.gds: layout/comparator.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl > magic.log 2>&1 < /dev/null
 	test -s $@
 
+# LU.b, the wide-metal spacing and the input-pair centroids of the drawn
+# comparator, with the Python that carries the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-rules: build/layout/comparator.gds
+	$(LAYOUT_PYTHON) layout/rules.py build/layout/comparator.gds --cell comparator
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -66,8 +73,13 @@ conversion: all
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at speed=$(SPEED)
 
+# Both configurations run whatever the first one's verdict, and the target
+# fails if either does.
 signoff: all
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run signoff/adc.toml || status=1; \
+	signoff run signoff/comparator.toml || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Runs outside CI
@@ -99,7 +111,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: all test signoff
+check: all test layout-rules signoff
 
 clean:
 	rm -rf build
