@@ -9,7 +9,7 @@ CORNER ?= tt
 SPEED  ?= 1
 SIM_JOBS ?= 1
 
-.PHONY: all netlists logic flow layout layout-rules test conversion sim signoff check pending clean crossings mismatch
+.PHONY: all netlists logic flow layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch
 
 all: netlists logic flow layout
 
@@ -57,6 +57,10 @@ build/layout/comparator.gds: layout/comparator.tcl
 # LU.b, the wide-metal spacing and the input-pair centroids of the drawn
 # comparator, with the Python that carries the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+# the committed picture of the layout, remade by hand after a change
+plot: build/layout/comparator.gds
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png --width 500
 
 layout-rules: build/layout/comparator.gds
 	$(LAYOUT_PYTHON) layout/rules.py build/layout/comparator.gds --cell comparator
