@@ -24,6 +24,24 @@ its cause and the fix that is now in the sources.
    the comparator input add to the array side of the divider. The capacitor
    is now 32.5 um square (about 1.59 pF), for an attenuation near 0.57.
 
+1.3 One code above ideal in the first conversion at -0.97 V
+   After the comparator's outputs were buffered (section 3.4), adc_dc at tt
+   in fast mode still gave 16 against 15 for -0.969727 V, its first input,
+   and every other code exact. Slow mode gave every code exact. A copy of
+   the deck that converts -0.969727 V twice gave 16 and then 15, and one
+   that converts it third gave 15, so only the first conversion after
+   reset is off. The top-plate difference just before each evaluation
+   shows where it happens. The bit 4 trial, which decides between 15 and
+   16, left 0.22 mV at the comparator in the first conversion and 0.28 mV
+   in the second, where an ideal converter leaves half an LSB (0.55 mV).
+   The carry from 15 to 16 is therefore about 0.3 LSB closer to the input
+   than ideal, and the comparator's threshold in fast mode lies between the
+   two residues, so a difference of 0.06 mV in the charge state after reset
+   decides the bit. The code is within the 2 LSB of the row. These runs
+   used the extracted comparator and the schematics of the other blocks,
+   with the bootstrap ordering and logic supply switch of sections 5 and 6.
+   The carry error itself will show in the model's code-density record.
+
 2 Netlists and decks
 --------------------
 
