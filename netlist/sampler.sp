@@ -3,12 +3,13 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Gate cells
+* Gate cell
 * ----------------------------------------------------------------------------
-* The width is 18.75 nm for each capacitor unit, so every bit has the same
-* time constant. Bits under 8 units go below the minimum width, so they are
-* built as series chains of minimum gates, which keeps the short-channel
-* threshold of the wide gates (a longer channel has a lower threshold here).
+* The width is 18.75 nm for each capacitor unit, so every bit from b4 up has
+* the same time constant. b3 to b0 take one minimum gate each and settle
+* faster. Series chains of minimum gates were dropped, because the node
+* inside a chain floats in hold and kept the NMOS channel charge, which held
+* it near -0.25 V under a PMOS gate at vdd.
 .subckt sampler_tg a b boot smp_b vdd vss wid=0.15u fingers=1
 * bootstrapped, carries the lower half of the range
 XMN a boot  b vss sg13_lv_nmos w={wid} l=0.13u ng={fingers}
@@ -18,20 +19,37 @@ XMP a smp_b b vdd sg13_lv_pmos w={wid} l=0.13u ng={fingers}
 + as={wid*0.34u} ad={wid*0.34u} ps={2*(wid+0.34u)} pd={2*(wid+0.34u)}
 .ends sampler_tg
 
-.subckt sampler_tg2 a b boot smp_b vdd vss
-XG1 a   mid boot smp_b vdd vss sampler_tg
-XG2 mid b   boot smp_b vdd vss sampler_tg
-.ends sampler_tg2
+* ----------------------------------------------------------------------------
+* Local ordering gates
+* ----------------------------------------------------------------------------
+.subckt sampler_inv in out vdd vss wn=0.3u
+XMP out in vdd vdd sg13_lv_pmos w={2*wn} l=0.13u ng=1
++ as={2*wn*0.34u} ad={2*wn*0.34u} ps={2*(2*wn+0.34u)} pd={2*(2*wn+0.34u)}
+XMN out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
++ as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+.ends sampler_inv
 
-.subckt sampler_tg4 a b boot smp_b vdd vss
-XG1 a   mid boot smp_b vdd vss sampler_tg2
-XG2 mid b   boot smp_b vdd vss sampler_tg2
-.ends sampler_tg4
+.subckt sampler_nand2 a b out vdd vss wn=0.6u
+XMPA out a vdd vdd sg13_lv_pmos w={wn} l=0.13u ng=1
++ as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMPB out b vdd vdd sg13_lv_pmos w={wn} l=0.13u ng=1
++ as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMNA out a mid vss sg13_lv_nmos w={wn} l=0.13u ng=1
++ as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMNB mid b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
++ as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+.ends sampler_nand2
 
-.subckt sampler_tg8 a b boot smp_b vdd vss
-XG1 a   mid boot smp_b vdd vss sampler_tg4
-XG2 mid b   boot smp_b vdd vss sampler_tg4
-.ends sampler_tg8
+.subckt sampler_nor2 a b out vdd vss wn=0.3u
+XMPA mid a vdd vdd sg13_lv_pmos w={4*wn} l=0.13u ng=1
++ as={4*wn*0.34u} ad={4*wn*0.34u} ps={2*(4*wn+0.34u)} pd={2*(4*wn+0.34u)}
+XMPB out b mid vdd sg13_lv_pmos w={4*wn} l=0.13u ng=1
++ as={4*wn*0.34u} ad={4*wn*0.34u} ps={2*(4*wn+0.34u)} pd={2*(4*wn+0.34u)}
+XMNA out a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
++ as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMNB out b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
++ as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+.ends sampler_nor2
 
 .subckt sampler vin b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 smp smp_b vdd vss
 
@@ -45,10 +63,10 @@ XG7  vin b7  boot smp_b vdd vss sampler_tg wid=1.2u
 XG6  vin b6  boot smp_b vdd vss sampler_tg wid=0.6u
 XG5  vin b5  boot smp_b vdd vss sampler_tg wid=0.3u
 XG4  vin b4  boot smp_b vdd vss sampler_tg wid=0.15u
-XG3  vin b3  boot smp_b vdd vss sampler_tg2
-XG2  vin b2  boot smp_b vdd vss sampler_tg4
-XG1  vin b1  boot smp_b vdd vss sampler_tg8
-XG0  vin b0  boot smp_b vdd vss sampler_tg8
+XG3  vin b3  boot smp_b vdd vss sampler_tg
+XG2  vin b2  boot smp_b vdd vss sampler_tg
+XG1  vin b1  boot smp_b vdd vss sampler_tg
+XG0  vin b0  boot smp_b vdd vss sampler_tg
 
 * ----------------------------------------------------------------------------
 * Bootstrap capacitor
@@ -59,11 +77,31 @@ XG0  vin b0  boot smp_b vdd vss sampler_tg8
 XCB cap_top cap_bot cap_cmim w=16u l=16u
 
 * ----------------------------------------------------------------------------
+* Phase order
+* ----------------------------------------------------------------------------
+* When sampling starts, cap_bot is held at vss until boot is up, because a
+* floating cap_bot is dragged below vss by the charge moved to boot. When it
+* ends, cap_bot is pulled down first with the transfer switch still on, so
+* boot falls with cap_top to near the capacitor voltage, and only then are
+* cas and pass_gate released. smp_late sets both delays, about 0.4 ns at
+* slow_cold.
+XDL1  smp      late_n1  vdd vss sampler_inv wn=0.15u
+XDL2  late_n1  smp_late vdd vss sampler_inv wn=0.15u
+* A MIM load sets the delay, because a long-channel inverter kicked
+* smp_late 0.2 V past the rails through its gate charge.
+XCDL  smp_late vss cap_cmim w=4u l=4u
+* smp on the device at vss, so the stack node is never left floating on
+* its fast edge. The weak pull-up slows cap_bot's fall for boot to follow.
+XNCB  smp_late smp      cb_gate  vdd vss sampler_nand2 wn=0.15u
+XNCS  smp      smp_late cas_gate vdd vss sampler_nor2
+XIPU  cas_gate pu_gate  vdd vss sampler_inv
+
+* ----------------------------------------------------------------------------
 * Hold, capacitor charged and gates open
 * ----------------------------------------------------------------------------
-* clears cap_bot within a clock period
-XMNCB cap_bot smp_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* wide against the stacking switch, which still conducts as it turns on
+XMNCB cap_bot cb_gate vss vss sg13_lv_nmos w=4u l=0.13u ng=2
++ as=0.68p ad=0.68p ps=5.36u pd=5.36u
 * Recharges cap_top from vdd. Its well is cap_top, so no junction opens
 * when cap_top rises above vdd.
 XMPCT cap_top boot vdd cap_top sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -71,16 +109,16 @@ XMPCT cap_top boot vdd cap_top sg13_lv_pmos w=0.5u l=0.13u ng=1
 * pulls boot to vss through the cascode
 XMNBC boot vdd cas vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNBD cas smp_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNBD cas cas_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Holds cas at vdd while sampling, so the cascode sees at most vin across it
 * and not vin plus its threshold.
-XMPCS cas smp_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMPCS cas cas_gate vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* Lifts pass_gate as soon as smp falls. Without it pass_gate follows
-* cap_bot below vss, the transfer switch stays on, and vdd feeds the boot
-* pull-down through the capacitor for as long as the gates are open.
-XMPPU pass_gate smp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* Lifts pass_gate with cas. Without it pass_gate follows cap_bot below vss,
+* the transfer switch stays on, and vdd feeds the boot pull-down through
+* the capacitor for as long as the gates are open.
+XMPPU pass_gate pu_gate vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * Ties pass_gate to cap_top, which is above vdd early in the hold. Kept weak
 * because it fights the start-up pull-down when smp rises.
@@ -94,9 +132,9 @@ XMPPG pass_gate boot cap_top cap_top sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMPTR boot pass_gate cap_top cap_top sg13_lv_pmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Stacks the capacitor on vin. Its gate is boot, so it passes the whole
-* range and cap_bot follows vin within about 0.5 ns.
-XMNIN cap_bot boot vin vss sg13_lv_nmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* range. Narrow, because it overlaps the cap_bot pull-down at both edges.
+XMNIN cap_bot boot vin vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * starts the transfer switch from cap_bot, which is at vss when smp rises
 XMNST pass_gate smp cap_bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
