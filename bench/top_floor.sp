@@ -135,6 +135,7 @@ XDN0  vdd    drv_en drv_en_b bn0  vref 0 dac_driver scale=1
 .csparam edge5 = {edge5}
 .csparam edge6 = {edge6}
 .csparam tclk = {tclk}
+.csparam full = {full}
 
 .control
 run

@@ -15,7 +15,7 @@ top_settle: top-plate settling after a full-scale input reversal
 .param tgate   = 0.5n
 .param edge    = 200p
 .param full    = 0.969727
-.param alpha   = 0.57
+.param alpha   = 0.555
 .param lsb     = {2*vref/1024}
 
 * ----------------------------------------------------------------------------

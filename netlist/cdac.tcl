@@ -4,7 +4,7 @@
 # ============================================================================
 
 set unit_side   1.14u
-set atten_side  32.5u
+set atten_side  33.5u
 set wire_top    45f
 
 set out [open [file join [file dirname [info script]] cdac.sp] w]
@@ -36,7 +36,7 @@ for {set bit 10} {$bit >= 0} {incr bit -1} {
 }
 
 puts $out ""
-puts $out "* attenuation, about 1.59 pF, alpha near 0.57 with the top-plate parasitics"
+puts $out "* attenuation, about 1.69 pF, alpha near 0.555 with the top-plate parasitics"
 puts $out "XCATT top vss cap_cmim w=$atten_side l=$atten_side"
 puts $out ""
 puts $out "* top-plate wiring estimate"
