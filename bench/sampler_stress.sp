@@ -50,13 +50,20 @@ XBSMP sample   smp_src  vddb 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Codes through kit buffers
 * ----------------------------------------------------------------------------
-* Each hold takes the code of the level just sampled, which leaves the top
-* plates near vcm as a real conversion does.
-VCODE code_src 0 pwl(0 0
+* Each hold starts with the MSB trial, which drives the lower plates against
+* a full-scale input, and then takes the code of the level just sampled,
+* which leaves the top plates near vcm as a finished conversion does.
+VMSB  msb_src  0 pwl(0 0
++ {tfirst} 0 {tfirst+edge} {vdd} {tfirst+tclk} {vdd} {tfirst+tclk+edge} 0
 + {tfirst+tconv} 0 {tfirst+tconv+edge} {vdd}
++ {tfirst+2*tconv+tclk} {vdd} {tfirst+2*tconv+tclk+edge} 0)
+VLOW  low_src  0 pwl(0 0
++ {tfirst+tconv+tclk} 0 {tfirst+tconv+tclk+edge} {vdd}
 + {tfirst+2*tconv} {vdd} {tfirst+2*tconv+edge} 0)
-XBCP  code_p   code_src vddb 0 sg13g2_buf_4
-XBCN  code_n   code_p   vddb 0 sg13g2_inv_4
+XBMP  msb_p    msb_src  vddb 0 sg13g2_buf_4
+XBLP  low_p    low_src  vddb 0 sg13g2_buf_4
+XBMN  msb_n    msb_p    vddb 0 sg13g2_inv_4
+XBLN  low_n    low_p    vddb 0 sg13g2_inv_4
 
 * ----------------------------------------------------------------------------
 * Inputs through the 500 ohm sources
@@ -91,28 +98,28 @@ XTOP  top_p top_n vcm smp_top vss top_switch
 * ----------------------------------------------------------------------------
 * Drivers
 * ----------------------------------------------------------------------------
-XDP10 code_p drv_en drv_en_b bp10 vref vss dac_driver scale=16
-XDP9  code_p drv_en drv_en_b bp9  vref vss dac_driver scale=8
-XDP8  code_p drv_en drv_en_b bp8  vref vss dac_driver scale=4
-XDP7  code_p drv_en drv_en_b bp7  vref vss dac_driver scale=2
-XDP6  code_p drv_en drv_en_b bp6  vref vss dac_driver scale=1
-XDP5  code_p drv_en drv_en_b bp5  vref vss dac_driver scale=1
-XDP4  code_p drv_en drv_en_b bp4  vref vss dac_driver scale=1
-XDP3  code_p drv_en drv_en_b bp3  vref vss dac_driver scale=1
-XDP2  code_p drv_en drv_en_b bp2  vref vss dac_driver scale=1
-XDP1  code_p drv_en drv_en_b bp1  vref vss dac_driver scale=1
+XDP10 msb_p  drv_en drv_en_b bp10 vref vss dac_driver scale=16
+XDP9  low_p  drv_en drv_en_b bp9  vref vss dac_driver scale=8
+XDP8  low_p  drv_en drv_en_b bp8  vref vss dac_driver scale=4
+XDP7  low_p  drv_en drv_en_b bp7  vref vss dac_driver scale=2
+XDP6  low_p  drv_en drv_en_b bp6  vref vss dac_driver scale=1
+XDP5  low_p  drv_en drv_en_b bp5  vref vss dac_driver scale=1
+XDP4  low_p  drv_en drv_en_b bp4  vref vss dac_driver scale=1
+XDP3  low_p  drv_en drv_en_b bp3  vref vss dac_driver scale=1
+XDP2  low_p  drv_en drv_en_b bp2  vref vss dac_driver scale=1
+XDP1  low_p  drv_en drv_en_b bp1  vref vss dac_driver scale=1
 XDP0  vss    drv_en drv_en_b bp0  vref vss dac_driver scale=1
 
-XDN10 code_n drv_en drv_en_b bn10 vref vss dac_driver scale=16
-XDN9  code_n drv_en drv_en_b bn9  vref vss dac_driver scale=8
-XDN8  code_n drv_en drv_en_b bn8  vref vss dac_driver scale=4
-XDN7  code_n drv_en drv_en_b bn7  vref vss dac_driver scale=2
-XDN6  code_n drv_en drv_en_b bn6  vref vss dac_driver scale=1
-XDN5  code_n drv_en drv_en_b bn5  vref vss dac_driver scale=1
-XDN4  code_n drv_en drv_en_b bn4  vref vss dac_driver scale=1
-XDN3  code_n drv_en drv_en_b bn3  vref vss dac_driver scale=1
-XDN2  code_n drv_en drv_en_b bn2  vref vss dac_driver scale=1
-XDN1  code_n drv_en drv_en_b bn1  vref vss dac_driver scale=1
+XDN10 msb_n  drv_en drv_en_b bn10 vref vss dac_driver scale=16
+XDN9  low_n  drv_en drv_en_b bn9  vref vss dac_driver scale=8
+XDN8  low_n  drv_en drv_en_b bn8  vref vss dac_driver scale=4
+XDN7  low_n  drv_en drv_en_b bn7  vref vss dac_driver scale=2
+XDN6  low_n  drv_en drv_en_b bn6  vref vss dac_driver scale=1
+XDN5  low_n  drv_en drv_en_b bn5  vref vss dac_driver scale=1
+XDN4  low_n  drv_en drv_en_b bn4  vref vss dac_driver scale=1
+XDN3  low_n  drv_en drv_en_b bn3  vref vss dac_driver scale=1
+XDN2  low_n  drv_en drv_en_b bn2  vref vss dac_driver scale=1
+XDN1  low_n  drv_en drv_en_b bn1  vref vss dac_driver scale=1
 XDN0  vdd    drv_en drv_en_b bn0  vref vss dac_driver scale=1
 
 .ic v(bp10)=0 v(bp9)=0 v(bp8)=0 v(bp7)=0 v(bp6)=0 v(bp5)=0 v(bp4)=0 v(bp3)=0
