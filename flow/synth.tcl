@@ -61,7 +61,7 @@ set f [open build/flow/sar_logic.v]
 set verilog [read $f]
 close $f
 
-set ports {clk_run rst_n en cmp sample cmp_en}
+set ports {clk_run rst_n en_logic cmp sample cmp_en}
 foreach bus {dac_p dac_n code} {
     for {set i 9} {$i >= 0} {incr i -1} { lappend ports $bus$i }
 }

@@ -30,7 +30,9 @@ def required_columns():
     return ["time", "vdd", "vinp", "vinn", "sample", "valid"] + code_columns()
 
 
-def read_record(path):
+def read_record(path, required=None):
+    if required is None:
+        required = required_columns()
     if not os.path.isfile(path):
         raise RecordError(f"{path}: no such record")
     with open(path) as handle:
@@ -39,7 +41,7 @@ def read_record(path):
         raise RecordError(f"{path}: empty record")
 
     header = [name.lower() for name in lines[0]]
-    missing = [name for name in required_columns() if name not in header]
+    missing = [name for name in required if name not in header]
     if missing:
         raise RecordError(f"{path}: columns missing from the header: {' '.join(missing)}")
 

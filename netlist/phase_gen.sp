@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt phase_gen clk en sample cmp_en clk_run clk_cmp smp_top smp_bot smp_bot_b
-+ drv_en drv_en_b vdd vss
++ drv_en drv_en_b en_logic vdd vss wdelay=0.15u ldelay=2u
 
 * ----------------------------------------------------------------------------
 * Gates
@@ -15,6 +15,13 @@ XMP out in vdd vdd sg13_lv_pmos w={1.5*wn} l={len} ng=1
 XMN out in vss vss sg13_lv_nmos w={wn} l={len} ng=1
 + as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 .ends pg_inv
+
+.subckt pg_skew in out vdd vss wp=0.6u lenp=0.13u wn=0.4u lenn=0.13u
+XMP out in vdd vdd sg13_lv_pmos w={wp} l={lenp} ng=1
++ as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMN out in vss vss sg13_lv_nmos w={wn} l={lenn} ng=1
++ as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+.ends pg_skew
 
 .subckt pg_nand2 a b out vdd vss wn=0.6u
 XMPA out a vdd vdd sg13_lv_pmos w={wn} l=0.13u ng=1
@@ -71,6 +78,22 @@ XNCK   clk      hold     run_b vdd vss pg_nand2
 XIRUN  run_b    clk_run  vdd vss pg_inv wn=1u
 
 * ----------------------------------------------------------------------------
+* Logic enable
+* ----------------------------------------------------------------------------
+* en_logic rises a fixed delay after en and falls with it at once. No gate on
+* vdd can sense 90% of vdd_logic, so the delay is sized at slow_cold to
+* cover the rail's rise with margin. The slow edges are weak long devices,
+* and the reset edges strong ones, so a short low pulse of en restarts the
+* delay in full.
+XIEL1  en       el1      vdd vss pg_skew wp=0.6u wn={wdelay} lenn={ldelay}
+* the load capacitors are off while en is low, so they leak nothing then
+XCEL1  vdd      el1      vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XIEL2  el1      el2      vdd vss pg_skew wp={1.5*wdelay} lenp={ldelay} wn=0.4u
+XCEL2  vss      el2      vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNEL   en       el2      en_logic_b vdd vss pg_nand2
+XIEL3  en_logic_b en_logic vdd vss pg_inv wn=0.6u
+
+* ----------------------------------------------------------------------------
 * Comparator clock
 * ----------------------------------------------------------------------------
 XICE   cmp_en   cmp_en_b vdd vss pg_inv
@@ -83,7 +106,7 @@ XICM2  cmp_n1   clk_cmp  vdd vss pg_inv wn=2u
 * Top switches
 * ----------------------------------------------------------------------------
 XISB   sample   sample_b vdd vss pg_inv
-XNTOP  sample_b en       top_n1  vdd vss pg_nand2
+XNTOP  sample_b en_logic top_n1  vdd vss pg_nand2
 XITP1  top_n1   top_n2   vdd vss pg_inv wn=0.6u
 XITP2  top_n2   smp_top  vdd vss pg_inv wn=2u
 
@@ -96,7 +119,7 @@ XID1   sample   dly1     vdd vss pg_inv wn=0.3u len=0.5u
 XID2   dly1     dly2     vdd vss pg_inv wn=0.3u len=0.5u
 XID3   dly2     dly3     vdd vss pg_inv wn=0.3u len=0.5u
 XID4   dly3     sample_d vdd vss pg_inv wn=0.3u len=0.5u
-XNBOT  en       sample_d bot_n1  vdd vss pg_nand2
+XNBOT  en_logic sample_d bot_n1  vdd vss pg_nand2
 XIBT1  bot_n1   bot_n2   vdd vss pg_inv wn=0.6u
 XIBT2  bot_n2   smp_bot_b vdd vss pg_inv wn=2u
 XIBT3  bot_n2   bot_n3   vdd vss pg_inv wn=0.6u
@@ -109,8 +132,7 @@ XID5   sample_d dly5     vdd vss pg_inv wn=0.3u len=0.5u
 XID6   dly5     dly6     vdd vss pg_inv wn=0.3u len=0.5u
 XID7   dly6     dly7     vdd vss pg_inv wn=0.3u len=0.5u
 XID8   dly7     sample_dd vdd vss pg_inv wn=0.3u len=0.5u
-XIEN   en       en_b     vdd vss pg_inv
-XNDRV  sample   sample_dd en_b drv_n0 vdd vss pg_nor3
+XNDRV  sample   sample_dd en_logic_b drv_n0 vdd vss pg_nor3
 XIDR1  drv_n0   drv_n1   vdd vss pg_inv wn=0.6u
 XIDR2  drv_n1   drv_en   vdd vss pg_inv wn=2u
 XIDR3  drv_n1   drv_n2   vdd vss pg_inv wn=0.6u
@@ -126,4 +148,5 @@ CWBOT  smp_bot  vss 20f
 CWBOTB smp_bot_b vss 20f
 CWDRV  drv_en   vss 30f
 CWDRVB drv_en_b vss 30f
+CWELG  en_logic vss 20f
 .ends phase_gen

@@ -8,16 +8,39 @@
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vdd vss
 
 * ----------------------------------------------------------------------------
+* Logic supply
+* ----------------------------------------------------------------------------
+XIENB en_b en vdd vss sg13g2_inv_1
+XSW   en en_b vdd vdd_logic vss logic_switch
+
+* ----------------------------------------------------------------------------
 * Logic and phases
 * ----------------------------------------------------------------------------
-XLOGIC clk_run rst_n en cmp sample cmp_en
+XLOGIC clk_run rst_n en_logic cmp sample cmp_en
 + dac_p9 dac_p8 dac_p7 dac_p6 dac_p5 dac_p4 dac_p3 dac_p2 dac_p1 dac_p0
 + dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vdd vss
++ raw_code9 raw_code8 raw_code7 raw_code6 raw_code5 raw_code4 raw_code3 raw_code2
++ raw_code1 raw_code0 raw_valid vdd_logic vss
 + sar_logic_io
 
 XPHASE clk en sample cmp_en clk_run clk_cmp smp_top smp_bot smp_bot_b
-+ drv_en drv_en_b vdd vss phase_gen
++ drv_en drv_en_b en_logic vdd vss phase_gen
+
+* ----------------------------------------------------------------------------
+* Output gates
+* ----------------------------------------------------------------------------
+* Always on, so code and valid are driven low while the logic is off.
+XOC9  code9 raw_code9 en_logic vdd vss sg13g2_and2_1
+XOC8  code8 raw_code8 en_logic vdd vss sg13g2_and2_1
+XOC7  code7 raw_code7 en_logic vdd vss sg13g2_and2_1
+XOC6  code6 raw_code6 en_logic vdd vss sg13g2_and2_1
+XOC5  code5 raw_code5 en_logic vdd vss sg13g2_and2_1
+XOC4  code4 raw_code4 en_logic vdd vss sg13g2_and2_1
+XOC3  code3 raw_code3 en_logic vdd vss sg13g2_and2_1
+XOC2  code2 raw_code2 en_logic vdd vss sg13g2_and2_1
+XOC1  code1 raw_code1 en_logic vdd vss sg13g2_and2_1
+XOC0  code0 raw_code0 en_logic vdd vss sg13g2_and2_1
+XOVLD valid raw_valid en_logic vdd vss sg13g2_and2_1
 
 * ----------------------------------------------------------------------------
 * Sampling

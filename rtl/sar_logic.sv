@@ -5,7 +5,7 @@
 module sar_logic (
     input  logic       clk_run,
     input  logic       rst_n,
-    input  logic       en,
+    input  logic       en_logic,
     input  logic       cmp,
     output logic       sample,
     output logic       cmp_en,
@@ -21,14 +21,14 @@ module sar_logic (
     // ------------------------------------------------------------------------
     // Clear and its release
     // ------------------------------------------------------------------------
-    // en and rst_n clear at once. The release runs through two flip-flops
-    // and the running flag, so cycle 0 starts at the third rising edge of
-    // clk_run after en rises.
+    // en_logic and rst_n clear at once. The release runs through two
+    // flip-flops and the running flag, so cycle 0 starts at the third rising
+    // edge of clk_run after en_logic rises.
     logic       clear_n;
     logic [1:0] release_sync;
     logic       running;
 
-    assign clear_n = rst_n & en;
+    assign clear_n = rst_n & en_logic;
 
     always_ff @(posedge clk_run or negedge clear_n)
         if (!clear_n) begin
@@ -100,9 +100,10 @@ module sar_logic (
     // ------------------------------------------------------------------------
     // Output register
     // ------------------------------------------------------------------------
-    // Only rst_n clears the code, so the last code is kept through power-down.
-    always_ff @(posedge clk_run or negedge rst_n)
-        if (!rst_n)
+    // The code is lost with the logic's rail in power-down, so it is cleared
+    // with the rest and reads 0 until the first valid after a wake.
+    always_ff @(posedge clk_run or negedge clear_n)
+        if (!clear_n)
             code <= '0;
         else if (last_cycle)
             code <= {dac_p[BITS-1:1], cmp};

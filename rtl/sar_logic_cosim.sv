@@ -14,16 +14,16 @@ module sar_logic_cosim (
     logic cmp_en;
 
     sar_logic core (
-        .clk_run (d_in[3]),
-        .rst_n   (d_in[2]),
-        .en      (d_in[1]),
-        .cmp     (d_in[0]),
-        .sample  (d_out[31]),
-        .cmp_en  (cmp_en),
-        .dac_p   (d_out[30:21]),
-        .dac_n   (d_out[20:11]),
-        .code    (d_out[10:1]),
-        .valid   (d_out[0])
+        .clk_run  (d_in[3]),
+        .rst_n    (d_in[2]),
+        .en_logic (d_in[1]),
+        .cmp      (d_in[0]),
+        .sample   (d_out[31]),
+        .cmp_en   (cmp_en),
+        .dac_p    (d_out[30:21]),
+        .dac_n    (d_out[20:11]),
+        .code     (d_out[10:1]),
+        .valid    (d_out[0])
     );
 
 endmodule
