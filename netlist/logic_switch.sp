@@ -2,7 +2,7 @@
 * logic_switch.sp   header, clamp and decoupling of the logic's rail
 * ============================================================================
 
-.subckt logic_switch en en_b vdd vdd_logic vss whead=300u wdrive=3u wcap=600u
+.subckt logic_switch en en_b vdd vdd_logic vss whead=300u wdrive=3u wcap=1400u
 
 * ----------------------------------------------------------------------------
 * Header and its gate driver
@@ -25,7 +25,7 @@ XMNC  vdd_logic en_b  vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * Decoupling
 * ----------------------------------------------------------------------------
-* PMOS gate capacitance, about 12 fF/um2 (15 pF at wcap = 600 um), with the
+* PMOS gate capacitance, about 12 fF/um2 (35 pF at wcap = 1400 um), with the
 * gate on vss and the well on the rail. A PMOS leaks a tenth of the gate
 * current of an NMOS of this kit while the logic runs, and nothing in
 * power-down, where the clamp holds the rail at 0 V.
