@@ -4,7 +4,7 @@
 # Run from the project's root with `yosys -c flow/synth.tcl` (the Makefile
 # does). Reads rtl/sar_logic.sv, maps it onto sg13g2_stdcell at the typical
 # library, and writes build/flow/sar_logic.v and build/flow/sar_logic.sp,
-# the SPICE netlist that adc_powerdown simulates on the kit's stdcell SPICE.
+# the SPICE netlist that logic_wake simulates on the kit's stdcell SPICE.
 
 yosys -import
 
