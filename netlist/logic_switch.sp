@@ -8,7 +8,8 @@
 * Header and its gate driver
 * ----------------------------------------------------------------------------
 * The header is at L = 0.5 um, where its off leakage times its on resistance
-* is lowest in this kit.
+* is lowest in this kit. Its driver is kept small, so the header turns on
+* over a few ns and the inrush that charges the decoupling is spread out.
 XMPD  head_g    en    vdd vdd sg13_lv_pmos w={1.5*wdrive} l=0.13u ng=1
 + as={1.5*wdrive*0.34u} ad={1.5*wdrive*0.34u} ps={2*(1.5*wdrive+0.34u)} pd={2*(1.5*wdrive+0.34u)}
 XMND  head_g    en    vss vss sg13_lv_nmos w={wdrive} l=0.13u ng=1
