@@ -81,12 +81,12 @@ XIRUN  run_b    clk_run  vdd vss pg_inv wn=1u
 * Logic enable
 * ----------------------------------------------------------------------------
 * en_logic rises a fixed delay after en and falls with it at once. No gate on
-* vdd can sense 90% of vdd_logic, so the delay (about 7 ns) is sized at
-* slow_cold to cover the rail's rise with margin. It stays below the 10 ns
-* from en to the next rising edge of clk_run in the wake benches, which
-* would otherwise start one period later. The slow edges are weak long
-* devices and the reset edges strong ones, so a short low pulse of en
-* restarts the delay in full.
+* vdd can sense 90% of vdd_logic, so the delay (5 ns to 8 ns) is sized at
+* slow_cold to cover the rail's rise with margin. It also stays below the
+* 10 ns between en and the next rising edge of clk_run in the wake benches,
+* since a longer delay starts their first conversion one period later than
+* they expect. The slow edges are weak long devices and the reset edges
+* strong ones, so a short low pulse of en restarts the delay in full.
 XIEL1  en       el1      vdd vss pg_skew wp=0.6u wn={wdelay} lenn={ldelay}
 * the load capacitors are off while en is low, so they leak nothing then
 XCEL1  vdd      el1      vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
