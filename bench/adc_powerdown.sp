@@ -1,4 +1,4 @@
-adc_powerdown: supply current in power-down, logic as transistors
+adc_powerdown: supply current in power-down and the conversion after a wake
 * ============================================================================
 * adc_powerdown.sp   power-down current after full-scale conversions
 * ============================================================================
