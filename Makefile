@@ -7,10 +7,11 @@ CONFIG := signoff/adc.toml
 BENCH  ?= adc_dc
 CORNER ?= tt
 SPEED  ?= 1
+SIM_JOBS ?= 1
 
-.PHONY: all netlists logic flow test conversion sim signoff check pending clean
+.PHONY: all netlists logic flow layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch
 
-all: netlists logic flow
+all: netlists logic flow layout
 
 # ----------------------------------------------------------------------------
 # Generated netlists
@@ -39,6 +40,32 @@ build/flow/sar_logic.sp: flow/synth.tcl rtl/sar_logic.sv
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
 
 # ----------------------------------------------------------------------------
+# Comparator layout
+# ----------------------------------------------------------------------------
+.PHONY: layout
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl > magic.log 2>&1 < /dev/null
+	test -s $@
+
+# LU.b, the wide-metal spacing and the input-pair centroids of the drawn
+# comparator, with the Python that carries the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+# the committed picture of the layout, remade by hand after a change
+plot: build/layout/comparator.gds
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png --width 500
+
+layout-rules: build/layout/comparator.gds
+	$(LAYOUT_PYTHON) layout/rules.py build/layout/comparator.gds --cell comparator
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test:
@@ -50,14 +77,45 @@ conversion: all
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at speed=$(SPEED)
 
+# Both configurations run whatever the first one's verdict, and the target
+# fails if either does.
 signoff: all
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run signoff/adc.toml || status=1; \
+	signoff run signoff/comparator.toml || status=1; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
+# Runs outside CI
+# ----------------------------------------------------------------------------
+# Each bench runs its corners one after another in its own run folder, so
+# make -j runs the benches side by side.
+CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_cold_low_bcs,ff_hot_high_wcs
+CROSSING_BENCHES := comparator_delay comparator_hysteresis comparator_noise \
+                    top_settle sampler_stress top_floor logic_wake adc_wake
+
+crossings: all $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
+	@grep -h "^row \|Error\|error" $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
+
+build/crossings/comparator_hysteresis.log: CROSSING_MODES := 0,1
+build/crossings/%.log: FORCE
+	mkdir -p build/crossings
+	signoff sim crossings/adc.toml $* -j $(SIM_JOBS) --corner $(CROSSING_CORNERS) \
+	    --at speed=$(or $(CROSSING_MODES),1) > $@ 2>&1 || (cat $@; exit 1)
+
+mismatch: all
+	mkdir -p build/mismatch
+	signoff sim mismatch/adc.toml adc_dc -j $(SIM_JOBS) --corner tt --at speed=1 --samples 5 \
+	    > build/mismatch/adc_dc.log 2>&1 || (cat build/mismatch/adc_dc.log; exit 1)
+	@grep -h "offset_lsb\|residual_error_lsb\|code_error_lsb\|^row " build/mismatch/adc_dc.log
+
+FORCE:
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: all test signoff
+check: all test layout-rules signoff
 
 clean:
 	rm -rf build
