@@ -4,7 +4,7 @@
 # Run from the project's root with `yosys -c flow/synth.tcl` (the Makefile
 # does). Reads rtl/sar_logic.sv, maps it onto sg13g2_stdcell at the typical
 # library, and writes build/flow/sar_logic.v and build/flow/sar_logic.sp,
-# the SPICE netlist that adc_powerdown simulates on the kit's stdcell SPICE.
+# the SPICE netlist that logic_wake simulates on the kit's stdcell SPICE.
 
 yosys -import
 
@@ -61,7 +61,7 @@ set f [open build/flow/sar_logic.v]
 set verilog [read $f]
 close $f
 
-set ports {clk_run rst_n en cmp sample cmp_en}
+set ports {clk_run rst_n en_logic cmp sample cmp_en}
 foreach bus {dac_p dac_n code} {
     for {set i 9} {$i >= 0} {incr i -1} { lappend ports $bus$i }
 }
