@@ -86,7 +86,7 @@ RINN  vinn pin_n 500
 * Phases, samplers, arrays and top switches
 * ----------------------------------------------------------------------------
 XPHASE clk en sample cmp_en clk_run clk_cmp smp_top smp_bot smp_bot_b
-+ drv_en drv_en_b vdd vss phase_gen
++ drv_en drv_en_b en_logic vdd vss phase_gen
 VCMPEN cmp_en 0 0
 
 XSMPP pin_p bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 smp_bot smp_bot_b vdd vss sampler

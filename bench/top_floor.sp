@@ -48,7 +48,7 @@ XBSMP sample   smp_src  vddb 0 sg13g2_buf_1
 XICE  cmp_en   sample   vddb 0 sg13g2_inv_1
 
 XPHASE clk en sample cmp_en clk_run clk_cmp smp_top smp_bot smp_bot_b
-+ drv_en drv_en_b vdd 0 phase_gen
++ drv_en drv_en_b en_logic vdd 0 phase_gen
 
 * ----------------------------------------------------------------------------
 * Trial codes

@@ -100,7 +100,7 @@ its cause and the fix that is now in the sources.
 4 Power-down
 ------------
 
-4.1 Power-down current over the limit at fast_hot (open)
+4.1 Power-down current over the limit at fast_hot
    The first adc_powerdown run at fast_hot in fast mode gave 1.82 uA
    against the specification's 1 uA. A copy of that deck with each block on
    its own supply source showed 1.48 uA in the logic, 0.18 uA in phase_gen
@@ -111,6 +111,62 @@ its cause and the fix that is now in the sources.
    now decoded from dac_p and sample instead of registered (29 flip-flops),
    and the synthesised view drives the analog blocks from its own cells
    without extra buffers. The same bench then gave 1.26 uA (schematic,
-   logic as synthesised cells). The row stays open; removing the logic's
-   leakage in power-down needs a supply switch for the logic, which
-   changes the block split.
+   logic as synthesised cells), attempt 1.
+
+   Attempt 2 put the logic behind logic_switch (section 6). adc_powerdown
+   at fast_hot, with the logic as its d_cosim view, then gave 0.454 uA in
+   fast mode and 0.366 uA in slow mode, and logic_wake at fast_hot gave
+   0.082 uA for the clamped logic with its switch, almost all of it the
+   header's own leakage, which the 0.454 uA already holds (signoff sim,
+   schematic with the extracted comparator). The row is met.
+
+5 Sampler
+---------
+
+5.1 Bootstrap devices over-stressed at the phase edges
+   smp_bot_b fell one inverter before smp_bot rose, so XMNCB released
+   cap_bot before XMNIN conducted, and the charge transfer dragged cap_bot
+   below ground. sampler_stress, on the first ordering, gave 1.69 V across
+   a bootstrap device and 0.44 V of forward bias on the n+ junctions of
+   cap_bot at fast_hot (1.64 V and 0.46 V at slow_cold). The sampler now
+   orders its own phases from smp and a local copy delayed by about 0.4 ns
+   (smp_late). cap_bot is released only once boot is up, and cas only once
+   boot has fallen with cap_top. The same bench then gave at most 1.37 V on
+   the bootstrap devices and 0.23 V of forward bias at every corner.
+
+5.2 Floating node inside the small-bit gates
+   The gates of b3 to b0 were series chains of two minimum devices. In hold
+   the node between them floated to about -0.25 V under a PMOS gate at vdd,
+   which put 1.56 V on that device at fast_hot. These four bits (15 of the
+   1024 units) now use one minimum gate each. Their time constant is then
+   shorter than the other bits', which the 5% equality of the budget does
+   not allow. Their share of the charge makes the tracking error of a
+   full-scale 1 MHz sine about 15 uV, far below an LSB, so the difference
+   is kept and recorded here.
+
+5.3 Delay inverter kicking past the rails
+   A first smp_late delay used a long-channel inverter, whose gate charge
+   kicked its output 0.2 V past the rails at every edge. The delay now uses
+   two minimum inverters with a 4 um MIM capacitor as their load.
+
+5.4 Sampler device voltage over 1.32 V at fast_hot (open)
+   After the fixes of 5.1 and 5.2, sampler_stress gives 1.41 V at fast_hot
+   against the project's 1.32 V (1.285 V at tt, 1.159 V at slow_cold,
+   schematic). At fast_hot vdd is itself 1.32 V, so a gate PMOS that holds
+   vdd on its gate against a 0 V input already stands at the limit. When
+   the MSB plate steps down, the other bottom plates couple through the top
+   plate to about -0.09 V for some 0.3 ns before their drivers pull them
+   back, and the off gate PMOS then sees 1.41 V. phase_gen's outputs ring
+   to about 1.34 V, and the bootstrap edges reach about 1.37 V. In attempt
+   1 a wider transfer switch, a weaker XMNCB and a slower cb_gate were each
+   tried, and each helped one case and worsened another. The row stays
+   open with its best figure.
+
+6 Logic supply
+--------------
+
+6.1 Operating point of the clamped logic
+   logic_wake's operating point with the logic's rail clamped to 0 V did
+   not converge at slow_cold, because the clamped cells and the tri-stated
+   nodes with only a capacitor leave the matrix singular. The deck sets
+   rshunt=1e12, which adds 1 Tohm from every node to ground.
