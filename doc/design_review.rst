@@ -147,3 +147,126 @@ The table below lists every fault that was shown, in the order found.
      - At slow_cold the error is 57 LSB at 20 ns, 0.75 LSB at 40 ns, 0.008
        LSB at 60 ns and 4e-5 LSB at the end of the phase; top_settle met at
        every corner, adc_wake met, CI run, schematic
+
+3 Review of the first cut and of revision 2
+-------------------------------------------
+
+The first cut was reviewed by reading its netlists, benches and CI records,
+with short block simulations at one corner. Revision 2, which puts the logic
+behind a supply switch, was reviewed against the first cut with short runs
+of its logic behind a header and clamp. The table below gives each finding,
+its fix and the run that now covers it. Results are from signoff sim on the
+schematic with the extracted comparator unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - F1
+     - tt, fast mode. The NAND decision latch loads the comparator outputs
+       with a capacitance that depends on its state, so the threshold
+       moves about 0.5 mV towards the previous decision (0.9 mV at
+       fast_hot) and gives four 1-LSB errors in adc_dc.
+     - high
+     - Two minimum inverters on each comparator output inside the block.
+       comparator_offset searches from both latch states with a 12 uV
+       step and prints the hysteresis.
+     - comparator_hysteresis (own row, 0.108 mV, every corner, both
+       modes); adc_dc at tt
+     - Hysteresis 0.49 to 0.53 mV before the fix (30 samples, tt, fast
+       mode), 0.006 mV after it, which is half the search step, at every
+       corner and crossing. adc_dc at tt: 0 LSB in slow mode, one code 1
+       LSB above ideal in fast mode, explained in Design failures,
+       section 1.3
+   * - F2
+     - fast_hot, 1.32 V. smp_bot_b falls before smp_bot rises, so cap_bot
+       is released early and dragged to -0.36 V, and bootstrap devices see
+       up to 1.64 V.
+     - medium
+     - The sampler orders its own phases from smp and a 0.4 ns delayed
+       copy: cap_bot is released after boot is up, cas after boot has
+       fallen.
+     - sampler_stress (own rows, 1.32 V and 0.3 V, every corner and the
+       crossings)
+     - Junction bias met everywhere (at most 0.24 V). Device voltage met
+       at tt and slow_cold, missed at fast_hot with 1.41 V, where plate
+       undershoot meets a PMOS gate at vdd (Design failures, section 5.4);
+       open
+   * - F3
+     - The offset search always started from one latch state, and every
+       adc_dc input lies mid-code, so up to 0.5 LSB of systematic error
+       could not show.
+     - medium
+     - The search from both latch states (F1), and every non-zero code
+       error at tt explained in Design failures. The code-density record of
+       the model is not built yet.
+     - comparator_hysteresis, adc_dc
+     - Hysteresis as F1. The one code error left in fast mode at tt is
+       traced to a carry about 0.3 LSB closer than ideal at code 15 to 16
+       (Design failures, section 1.3). The model is open
+   * - F4
+     - top_min_v was judged at +-0.97 V only. At +-1.0 V the MSB trial
+       takes the top plate to about -2 mV at tt and slow_cold.
+     - low
+     - Attenuation capacitor from 32.5 um to 33.5 um square, alpha 0.555.
+     - top_floor (own row, at least 0 mV at +-1.0 V, every corner, both
+       modes, and the crossings)
+     - 6.98 mV at tt, 7.87 mV at slow_cold and 11.19 mV at fast_hot; 2.36
+       mV at the crossing ss, -25 C, 1.32 V (before the en_logic gating)
+   * - F5
+     - slow_cold, fast mode. Comparator noise and hysteresis leave about
+       2 dB of margin on the 55 dB SNDR; fast_hot is worse and is not
+       sampled by the locked row.
+     - medium
+     - F1's fix recovers the hysteresis part. The model's SNDR at all three
+       corners is not built yet.
+     - model_sndr (not built)
+     - open
+   * - B1
+     - After a wake the unreset code flip-flops read 1023 until the first
+       valid, and the d_cosim view keeps the old code.
+     - medium
+     - The code register is cleared by rst_n AND en_logic in the RTL and
+       both views.
+     - logic_wake (mismatches of code and valid)
+     - 0 mismatches at every corner and crossing. A fault that undoes the
+       fix is not caught there, because the clamped flip-flops start at 0
+       in ngspice; it needs the logic bench, which is not built
+   * - B2
+     - A decoupling capacitor sized at slow_cold gives 44 mV of droop at
+       fast_hot.
+     - medium
+     - About 35 pF of PMOS gate capacitance on vdd_logic, sized at
+       fast_hot; en_logic delay sized at slow_cold.
+     - logic_wake (own rows: droop at most 30 mV, margin at least 0 ns)
+     - Droop 22.1 mV at fast_hot, 12.0 mV at slow_cold; margin at least
+       2.11 ns (crossing ss, -25 C, 1.32 V)
+   * - B3
+     - On wake the clamped logic holds sample low, so smp_top opens the top
+       switches and all drivers turn on with every bit at 0; top_p reaches
+       -0.26 V.
+     - medium
+     - smp_top, smp_bot and drv_en are gated on en_logic.
+     - logic_wake, adc_wake, adc_powerdown (code after the wake)
+     - Wake code error 0 LSB after power-down at fast_hot in both modes
+   * - B4
+     - adc_powerdown with the logic as gates took 16 to 21 minutes a run.
+     - medium
+     - adc_powerdown runs the d_cosim view, and logic_wake measures the
+       clamped logic's current with the gates at fast_hot.
+     - adc_powerdown, logic_wake
+     - 0.454 uA (fast) and 0.366 uA (slow) at fast_hot, with 0.082 uA in
+       the clamped logic and its switch counted inside; about 6 minutes a
+       run
+   * - B5
+     - A static CMOS rail sense trips near half the rail at slow_cold.
+     - low
+     - en_logic comes from a delay only.
+     - logic_wake (margin)
+     - as B2
