@@ -97,11 +97,13 @@ CROSSING_BENCHES := comparator_delay comparator_hysteresis comparator_noise \
 crossings: all $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
 	@grep -h "^row \|Error\|error" $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
 
-build/crossings/comparator_hysteresis.log: CROSSING_MODES := 0,1
+CROSSING_AT := speed=1
+build/crossings/comparator_hysteresis.log: CROSSING_AT := speed=0,1
+build/crossings/sampler_stress.log: CROSSING_AT :=
 build/crossings/%.log: FORCE
 	mkdir -p build/crossings
 	signoff sim crossings/adc.toml $* -j $(SIM_JOBS) --corner $(CROSSING_CORNERS) \
-	    --at speed=$(or $(CROSSING_MODES),1) > $@ 2>&1 || (cat $@; exit 1)
+	    $(if $(CROSSING_AT),--at $(CROSSING_AT)) > $@ 2>&1 || (cat $@; exit 1)
 
 mismatch: all
 	mkdir -p build/mismatch
