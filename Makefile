@@ -100,6 +100,7 @@ crossings: all $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)
 CROSSING_AT := speed=1
 build/crossings/comparator_hysteresis.log: CROSSING_AT := speed=0,1
 build/crossings/sampler_stress.log: CROSSING_AT :=
+build/crossings/top_settle.log: CROSSING_AT :=
 build/crossings/%.log: FORCE
 	mkdir -p build/crossings
 	signoff sim crossings/adc.toml $* -j $(SIM_JOBS) --corner $(CROSSING_CORNERS) \
