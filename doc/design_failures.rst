@@ -97,6 +97,16 @@ its cause and the fix that is now in the sources.
    search then gave 0.006 mV, which is half of its 12 uV step, at every
    corner in both modes.
 
+3.5 Offset sigma above its budget on the extraction
+   comparator_offset gave 3.19 mV of sigma over its 30 samples on the
+   comparator's schematic and 5.40 mV on its extraction (CI run, tt, fast
+   mode). The extracted devices have the schematic's sizes, and LVS
+   matches. The extraction adds about 17 fF on each di and latch node and
+   40 fF on clk_b, and doubles the delay, which changes when the latch
+   fires against the preamp's integration. The specification's 6 mV is
+   met, but the architecture's budget of 3 mV is not, and the cause has
+   not been isolated by a run yet.
+
 4 Power-down
 ------------
 
@@ -118,7 +128,8 @@ its cause and the fix that is now in the sources.
    fast mode and 0.366 uA in slow mode, and logic_wake at fast_hot gave
    0.082 uA for the clamped logic with its switch, almost all of it the
    header's own leakage, which the 0.454 uA already holds (signoff sim,
-   schematic with the extracted comparator). The row is met.
+   schematic with the extracted comparator). The CI run gave 0.468 uA and
+   0.380 uA. The row is met.
 
 5 Sampler
 ---------

@@ -180,8 +180,9 @@ schematic with the extracted comparator unless the row says otherwise.
      - comparator_hysteresis (own row, 0.108 mV, every corner, both
        modes); adc_dc at tt
      - Hysteresis 0.49 to 0.53 mV before the fix (30 samples, tt, fast
-       mode), 0.006 mV after it, which is half the search step, at every
-       corner and crossing. adc_dc at tt: 0 LSB in slow mode, one code 1
+       mode, schematic), 0.006 mV after it on the schematic, which is half
+       the search step, and 0 mV on the extraction at every corner and
+       crossing (CI run and make crossings). adc_dc at tt: 0 LSB in slow mode, one code 1
        LSB above ideal in fast mode, explained in Design failures,
        section 1.3
    * - F2
@@ -195,7 +196,8 @@ schematic with the extracted comparator unless the row says otherwise.
      - sampler_stress (own rows, 1.32 V and 0.3 V, every corner and the
        crossings)
      - Junction bias met everywhere (at most 0.24 V). Device voltage met
-       at tt and slow_cold, missed at fast_hot with 1.41 V, where plate
+       at tt and slow_cold, missed at fast_hot with 1.41 V and at both
+       crossings at 1.32 V, where plate
        undershoot meets a PMOS gate at vdd (Design failures, section 5.4);
        open
    * - F3
@@ -217,8 +219,8 @@ schematic with the extracted comparator unless the row says otherwise.
      - Attenuation capacitor from 32.5 um to 33.5 um square, alpha 0.555.
      - top_floor (own row, at least 0 mV at +-1.0 V, every corner, both
        modes, and the crossings)
-     - 6.98 mV at tt, 7.87 mV at slow_cold and 11.19 mV at fast_hot; 2.36
-       mV at the crossing ss, -25 C, 1.32 V (before the en_logic gating)
+     - 7.65 mV at tt, 8.50 mV at slow_cold and 11.94 mV at fast_hot (CI
+       run); 2.53 mV at the crossing ss, -25 C, 1.32 V (make crossings)
    * - F5
      - slow_cold, fast mode. Comparator noise and hysteresis leave about
        2 dB of margin on the 55 dB SNDR; fast_hot is worse and is not
@@ -261,9 +263,9 @@ schematic with the extracted comparator unless the row says otherwise.
      - adc_powerdown runs the d_cosim view, and logic_wake measures the
        clamped logic's current with the gates at fast_hot.
      - adc_powerdown, logic_wake
-     - 0.454 uA (fast) and 0.366 uA (slow) at fast_hot, with 0.082 uA in
-       the clamped logic and its switch counted inside; about 6 minutes a
-       run
+     - 0.468 uA (fast) and 0.380 uA (slow) at fast_hot in the CI run,
+       with 0.082 uA in the clamped logic and its switch counted inside;
+       at most 372 s a run
    * - B5
      - A static CMOS rail sense trips near half the rail at slow_cold.
      - low
