@@ -170,8 +170,23 @@ its cause and the fix that is now in the sources.
    back, and the off gate PMOS then sees 1.41 V. phase_gen's outputs ring
    to about 1.34 V, and the bootstrap edges reach about 1.37 V. In attempt
    1 a wider transfer switch, a weaker XMNCB and a slower cb_gate were each
-   tried, and each helped one case and worsened another. The row stays
-   open with its best figure.
+   tried, and each helped one case and worsened another.
+
+   A copy of sampler_stress that prints every device over 1.3 V (fast_hot)
+   shows that the excess is spread over the whole sampler. The input node
+   behind its 500 ohm source dips to -45 mV at the sampling edges,
+   smp_bot_b rises to 1.335 V, the bootstrap capacitor reaches 1.379 V,
+   and even the minimum inverters of the local delay show 1.34 V to
+   1.35 V from the kick of their own edges. Attempt 2 drove bits 9 to 6
+   as strongly as the MSB (scale 16) in a copy of the bench, which lifted
+   their plates from -0.09 V and cut their gates from 1.41 V to 1.37 V,
+   and gave 1.384 V in all (bit 1's gate). Attempt 3 added to it a
+   twice wider XMNCB, which took the bootstrap capacitor to 1.372 V and
+   left 1.384 V. Neither copy is in the design. At fast_hot vdd is itself
+   1.32 V, so a limit of 1.32 V across any two terminals at any instant
+   leaves no room for the edge overshoot of any rail-to-rail CMOS node.
+   The row stays open with its figure of 1.411 V in the design and 1.384 V
+   as the best of the three attempts.
 
 6 Logic supply
 --------------

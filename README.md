@@ -83,8 +83,9 @@ The comparator's offset sigma rose from 3.19 mV on its schematic (same
 bench, 30 samples, at the start of this revision) to 5.40 mV on its
 extraction. The row is met, but the architecture's budget of 3 mV is not,
 and the cause is not yet isolated. The single 1-LSB codes at tt are
-explained in Design failures, section 1.3. The open rows and the parts not
-yet built are listed in signoff/pending, which CI prints after the verdicts.
+explained in Design failures, section 1.3. The sampler's device voltage stays open after three recorded attempts
+(best 1.384 V in a copy of the bench, Design failures, section 5.4). The
+open rows and the parts not yet built are listed in signoff/pending, which CI prints after the verdicts.
 
 CI took 1357 s (22.6 minutes) of wall time on 8 cores. Each run of a bench
 is one ngspice thread. The table below gives each bench's time in the same
