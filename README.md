@@ -87,7 +87,9 @@ explained in Design failures, section 1.3. The sampler's device voltage stays op
 (best 1.384 V in a copy of the bench, Design failures, section 5.4). The
 open rows and the parts not yet built are listed in signoff/pending, which CI prints after the verdicts.
 
-CI took 1357 s (22.6 minutes) of wall time on 8 cores. Each run of a bench
+CI took 1357 s (22.6 minutes) of wall time on 8 cores. A second run on a
+clean clone of the final revision, which changed only documents and the
+wording of one pending row, took 1167 s and ended with the same verdicts. Each run of a bench
 is one ngspice thread. The table below gives each bench's time in the same
 CI run, summed over its runs (from the first and last files of each run's
 folder), and its longest run.
