@@ -99,13 +99,21 @@ def value_at(record, name, when):
     return values[low] + share * (values[high] - values[low])
 
 
+def level_at(record, name, when):
+    """Logic level of a signal against half of vdd."""
+    return 1 if value_at(record, name, when) > value_at(record, "vdd", when) / 2 else 0
+
+
+def word_at(record, columns, when):
+    """Levels of the columns as one word, the first column as its MSB."""
+    word = 0
+    for name in columns:
+        word = (word << 1) | level_at(record, name, when)
+    return word
+
+
 def code_at(record, when):
-    code = 0
-    for name in code_columns():
-        level = value_at(record, name, when)
-        half = value_at(record, "vdd", when) / 2
-        code = (code << 1) | (1 if level > half else 0)
-    return code
+    return word_at(record, code_columns(), when)
 
 
 # ----------------------------------------------------------------------------
@@ -160,6 +168,13 @@ def offset_and_residual(pairs, vref=1.0):
 # Command line
 # ----------------------------------------------------------------------------
 
+def record_path(path):
+    """A bare file name is taken from the run folder, $SIGNOFF_DIR."""
+    if not os.path.dirname(path) and os.environ.get("SIGNOFF_DIR"):
+        return os.path.join(os.environ["SIGNOFF_DIR"], path)
+    return path
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="wrdata file; a bare name is taken from $SIGNOFF_DIR")
@@ -173,12 +188,8 @@ def main(arguments=None):
                         help="also print the mean error and the rest without it")
     options = parser.parse_args(arguments)
 
-    path = options.record
-    if not os.path.dirname(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-
     try:
-        pairs = conversions(read_record(path))
+        pairs = conversions(read_record(record_path(options.record)))
         expected = options.skip + options.conversions
         if len(pairs) != expected:
             raise RecordError(f"{len(pairs)} conversions in the record, expected {expected}")

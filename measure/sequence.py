@@ -13,7 +13,8 @@ import sys
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure.codes import BITS, RecordError, crossings, read_record, value_at  # noqa: E402
+from measure.codes import (BITS, RecordError, code_columns, crossings, level_at,  # noqa: E402
+                           read_record, record_path, word_at)
 
 CYCLES = BITS + 2
 FIRST_CYCLE = -2
@@ -21,10 +22,6 @@ FIRST_CYCLE = -2
 
 def dac_columns():
     return [f"dac_p{bit}" for bit in range(BITS - 1, -1, -1)]
-
-
-def code_columns():
-    return [f"code{bit}" for bit in range(BITS - 1, -1, -1)]
 
 
 def required_columns():
@@ -61,24 +58,13 @@ def bits_in(name):
 # Record
 # ----------------------------------------------------------------------------
 
-def level(record, name, when):
-    return 1 if value_at(record, name, when) > value_at(record, "vdd", when) / 2 else 0
-
-
-def word(record, columns, when):
-    value = 0
-    for name in columns:
-        value = (value << 1) | level(record, name, when)
-    return value
-
-
 def observed(record, when):
     return {
-        "sample": level(record, "sample", when),
-        "cmp_en": level(record, "cmp_en", when),
-        "dac_p": word(record, dac_columns(), when),
-        "code": word(record, code_columns(), when),
-        "valid": level(record, "valid", when),
+        "sample": level_at(record, "sample", when),
+        "cmp_en": level_at(record, "cmp_en", when),
+        "dac_p": word_at(record, dac_columns(), when),
+        "code": word_at(record, code_columns(), when),
+        "valid": level_at(record, "valid", when),
     }
 
 
@@ -118,12 +104,8 @@ def main(arguments=None):
     parser.add_argument("record", help="wrdata file; a bare name is taken from $SIGNOFF_DIR")
     options = parser.parse_args(arguments)
 
-    path = options.record
-    if not os.path.dirname(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-
     try:
-        count, report = mismatches(read_record(path, required_columns()))
+        count, report = mismatches(read_record(record_path(options.record), required_columns()))
     except RecordError as problem:
         print(f"sequence: {problem}", file=sys.stderr)
         return 1
