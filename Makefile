@@ -42,8 +42,6 @@ build/flow/sar_logic.sp: flow/synth.tcl rtl/sar_logic.sv
 # ----------------------------------------------------------------------------
 # Comparator layout
 # ----------------------------------------------------------------------------
-.PHONY: layout
-
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/comparator.gds

@@ -108,11 +108,17 @@ def two_lines(case, layer, width, run, space, y=0.0):
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
-def passing():
-    case = Case("pass")
-    input_pair(case, "ABBA/BAAB")
+def clean(name, order="ABBA/BAAB"):
+    """The input pair in the given order, and one NMOS 3.5 um from a tie."""
+    case = Case(name)
+    input_pair(case, order)
     nmos(case, 0.0, -10.0)
     tie(case, 5.0, -10.0)
+    return case
+
+
+def passing():
+    case = clean("pass")
     two_lines(case, METAL1, 0.5, 5.0, 0.25, y=-20.0)
     two_lines(case, METAL1, 0.3, 5.0, 0.18, y=-25.0)
     two_lines(case, METAL2, 0.5, 5.0, 0.25, y=-30.0)
@@ -138,10 +144,7 @@ def latchup_no_tie():
 
 
 def wide_case(name, layer, width, run, space):
-    case = Case(name)
-    input_pair(case, "ABBA/BAAB")
-    nmos(case, 0.0, -10.0)
-    tie(case, 5.0, -10.0)
+    case = clean(name)
     two_lines(case, layer, width, run, space, y=-20.0 - 2 * width - space)
     return case
 
@@ -149,19 +152,11 @@ def wide_case(name, layer, width, run, space):
 def centroid_shift():
     # ABAB in both rows puts the inp gates exactly one pitch left of the
     # inn gates
-    case = Case("centroid_one_pitch")
-    input_pair(case, "ABAB/ABAB")
-    nmos(case, 0.0, -10.0)
-    tie(case, 5.0, -10.0)
-    return case
+    return clean("centroid_one_pitch", "ABAB/ABAB")
 
 
 def one_sided():
-    case = Case("no_inn_gate")
-    input_pair(case, "AAAA/AAAA")
-    nmos(case, 0.0, -10.0)
-    tie(case, 5.0, -10.0)
-    return case
+    return clean("no_inn_gate", "AAAA/AAAA")
 
 
 CASES = [
