@@ -88,8 +88,10 @@ explained in Design failures, section 1.3. The sampler's device voltage stays op
 open rows and the parts not yet built are listed in signoff/pending, which CI prints after the verdicts.
 
 CI took 1357 s (22.6 minutes) of wall time on 8 cores. A second run on a
-clean clone of the final revision, which changed only documents and the
-wording of one pending row, took 1167 s and ended with the same verdicts. Each run of a bench
+clean clone, after changes to documents and the wording of one pending
+row, took 1167 s, and a third, after two commits that share the post
+scripts' record reading and the layout cases' set-up without changing any
+output, took 1241 s. Both ended with the same verdicts. Each run of a bench
 is one ngspice thread. The table below gives each bench's time in the same
 CI run, summed over its runs (from the first and last files of each run's
 folder), and its longest run.
