@@ -1,0 +1,373 @@
+// ============================================================================
+// sar_adc_model.sv   timed real-number model of the SAR ADC
+// ============================================================================
+
+`timescale 1ns/1ps
+
+module sar_adc_model #(
+    parameter real SOURCE_OHM        = 0.0,
+    parameter real STEP_NS           = 0.01,
+    parameter real EN_LOGIC_DELAY_NS = 10.0
+) (
+    input  var real  vinp,
+    input  var real  vinn,
+    input  var real  vref,
+    input  var real  vcm,
+    input  logic     clk,
+    input  logic     en,
+    input  logic     speed,
+    input  logic     rst_n,
+    output logic [9:0] code,
+    output logic       valid
+);
+
+    localparam int BITS   = 10;
+    localparam int PLATES = BITS + 1;
+    localparam int LEVELS = 11;
+
+    // ------------------------------------------------------------------------
+    // Parameter file
+    // ------------------------------------------------------------------------
+    localparam int MAX_KEYS = 128;
+
+    string param_file;
+    string key_names  [0:MAX_KEYS-1];
+    real   key_values [0:MAX_KEYS-1];
+    int    key_count;
+
+    task automatic read_param_file();
+        int    handle;
+        int    line_number;
+        int    fields;
+        string line;
+        string name;
+        string extra;
+        real   value;
+        int    cut;
+
+        if (!$value$plusargs("model_params=%s", param_file))
+            $fatal(1, "sar_adc_model: no parameter file, give +model_params=FILE");
+        handle = $fopen(param_file, "r");
+        if (handle == 0)
+            $fatal(1, "sar_adc_model: cannot open parameter file %s", param_file);
+
+        key_count   = 0;
+        line_number = 0;
+        while (!$feof(handle)) begin
+            line = "";
+            if ($fgets(line, handle) == 0)
+                break;
+            line_number++;
+
+            cut = -1;
+            for (int i = 0; i < line.len(); i++)
+                if (cut < 0 && line[i] == "#")
+                    cut = i;
+            if (cut >= 0)
+                line = line.substr(0, cut - 1);
+            if (cut == 0)
+                line = "";
+
+            name   = "";
+            fields = $sscanf(line, "%s", name);
+            if (fields <= 0 || name == "")
+                continue;
+
+            fields = $sscanf(line, "%s %f %s", name, value, extra);
+            if (fields != 2)
+                $fatal(1, "sar_adc_model: %s:%0d: expected 'name value', got '%s'",
+                       param_file, line_number, line);
+            if (key_count >= MAX_KEYS)
+                $fatal(1, "sar_adc_model: %s: more than %0d parameters", param_file, MAX_KEYS);
+            for (int i = 0; i < key_count; i++)
+                if (key_names[i] == name)
+                    $fatal(1, "sar_adc_model: %s:%0d: %s given twice", param_file, line_number, name);
+            key_names[key_count]  = name;
+            key_values[key_count] = value;
+            key_count++;
+        end
+        $fclose(handle);
+    endtask
+
+    function automatic real param(input string name);
+        for (int i = 0; i < key_count; i++)
+            if (key_names[i] == name)
+                return key_values[i];
+        $fatal(1, "sar_adc_model: %s has no parameter %s", param_file, name);
+        return 0.0;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Block figures
+    // ------------------------------------------------------------------------
+    // Index 0 of the comparator figures is slow mode, 1 fast mode. The
+    // thresholds are the comparator's own input (its inp minus inn, which is
+    // top_n minus top_p here) at which the decision turns, with the decision
+    // latch holding 0 or 1 beforehand.
+    real threshold_held0 [0:1];
+    real threshold_held1 [0:1];
+    real noise_rms       [0:1];
+    real delay_ns        [0:1];
+    real r_gate          [0:LEVELS-1];
+    real c_bit_p         [0:PLATES-1];
+    real c_bit_n         [0:PLATES-1];
+    real c_att_p, c_att_n, c_par_p, c_par_n;
+    real c_array_p, c_array_n, c_total_p, c_total_n;
+    real alpha;
+    int  noise_seed;
+
+    // ------------------------------------------------------------------------
+    // Figures for the logic bench
+    // ------------------------------------------------------------------------
+    real sampled_v;
+    real error_lsb;
+
+    function automatic real dac_deviation_lsb();
+        real unit_p, unit_n, worst;
+        unit_p = c_array_p / 1024.0;
+        unit_n = c_array_n / 1024.0;
+        worst  = 0.0;
+        for (int k = 0; k < PLATES; k++) begin
+            real ideal;
+            ideal = (k == 0) ? 1.0 : real'(1 << (k - 1));
+            worst += (abs_real(c_bit_p[k] / unit_p - ideal) + abs_real(c_bit_n[k] / unit_n - ideal)) / 2.0;
+        end
+        return worst;
+    endfunction
+
+    function automatic real abs_real(input real x);
+        return x < 0.0 ? -x : x;
+    endfunction
+
+    function automatic real max_real(input real a, input real b);
+        return a > b ? a : b;
+    endfunction
+
+    initial begin
+        string level_name;
+        real   lsb_input, comparator_lsb;
+
+        read_param_file();
+        if (!$value$plusargs("model_seed=%d", noise_seed))
+            noise_seed = 1;
+
+        threshold_held0[1] = param("cmp_threshold_held0_fast");
+        threshold_held1[1] = param("cmp_threshold_held1_fast");
+        threshold_held0[0] = param("cmp_threshold_held0_slow");
+        threshold_held1[0] = param("cmp_threshold_held1_slow");
+        noise_rms[1]       = param("cmp_noise_fast");
+        noise_rms[0]       = param("cmp_noise_slow");
+        delay_ns[1]        = 1e9 * param("cmp_delay_fast");
+        delay_ns[0]        = 1e9 * param("cmp_delay_slow");
+
+        for (int level = 0; level < LEVELS; level++) begin
+            level_name = $sformatf("r_gate_%0dv%0d", level / 10, level % 10);
+            r_gate[level] = param(level_name);
+        end
+
+        for (int k = 0; k < PLATES; k++) begin
+            c_bit_p[k] = param($sformatf("c_p_b%0d", k));
+            c_bit_n[k] = param($sformatf("c_n_b%0d", k));
+        end
+        c_att_p = param("c_att_p");
+        c_att_n = param("c_att_n");
+        c_par_p = param("c_par_p");
+        c_par_n = param("c_par_n");
+
+        c_array_p = 0.0;
+        c_array_n = 0.0;
+        for (int k = 0; k < PLATES; k++) begin
+            c_array_p += c_bit_p[k];
+            c_array_n += c_bit_n[k];
+        end
+        c_total_p = c_array_p + c_att_p + c_par_p;
+        c_total_n = c_array_n + c_att_n + c_par_n;
+        alpha     = (c_array_p / c_total_p + c_array_n / c_total_n) / 2.0;
+
+        for (int mode = 0; mode < 2; mode++)
+            if (noise_rms[mode] < 0.0 || delay_ns[mode] <= 0.0)
+                $fatal(1, "sar_adc_model: negative noise or delay in %s", param_file);
+        for (int level = 0; level < LEVELS; level++)
+            if (r_gate[level] <= 0.0)
+                $fatal(1, "sar_adc_model: gate resistance not positive in %s", param_file);
+        for (int k = 0; k < PLATES; k++)
+            if (c_bit_p[k] <= 0.0 || c_bit_n[k] <= 0.0)
+                $fatal(1, "sar_adc_model: bit capacitance not positive in %s", param_file);
+
+        // Error bound, worst mode, referred to the input
+        lsb_input      = 2.0 * 1.0 / 1024.0;
+        comparator_lsb = alpha * lsb_input;
+        error_lsb      = 0.5 + dac_deviation_lsb();
+        error_lsb     += max_real(
+            max_real(abs_real(threshold_held0[0]), abs_real(threshold_held1[0])) + 4.5 * noise_rms[0],
+            max_real(abs_real(threshold_held0[1]), abs_real(threshold_held1[1])) + 4.5 * noise_rms[1])
+            / comparator_lsb;
+    end
+
+    // ------------------------------------------------------------------------
+    // Clock gate and logic enable
+    // ------------------------------------------------------------------------
+    logic en_latched;
+    logic clk_run;
+    logic en_logic;
+
+    always_latch
+        if (!clk)
+            en_latched = en;
+
+    assign clk_run = clk & en_latched;
+
+    initial en_logic = 1'b0;
+    always @(en)
+        if (!en)
+            en_logic = 1'b0;
+        else
+            en_logic <= #(EN_LOGIC_DELAY_NS) 1'b1;
+
+    // A rise that en undoes before the delay is over must not leave
+    // en_logic high.
+    always @(posedge en_logic)
+        if (!en)
+            en_logic = 1'b0;
+
+    // ------------------------------------------------------------------------
+    // Logic
+    // ------------------------------------------------------------------------
+    logic       cmp;
+    logic       sample;
+    logic       cmp_en;
+    logic [9:0] dac_p;
+    logic [9:0] dac_n;
+    logic [9:0] raw_code;
+    logic       raw_valid;
+
+    sar_logic logic_core (
+        .clk_run  (clk_run),
+        .rst_n    (rst_n),
+        .en_logic (en_logic),
+        .cmp      (cmp),
+        .sample   (sample),
+        .cmp_en   (cmp_en),
+        .dac_p    (dac_p),
+        .dac_n    (dac_n),
+        .code     (raw_code),
+        .valid    (raw_valid)
+    );
+
+    assign code  = raw_code & {BITS{en_logic}};
+    assign valid = raw_valid & en_logic;
+
+    // ------------------------------------------------------------------------
+    // Sampling
+    // ------------------------------------------------------------------------
+    // The bottom plates of each side track their input through the source
+    // and the bootstrapped gates. Every gate from b4 up has the MSB's time
+    // constant, so the array is one pole of r_gate(v) * C(b10) behind the
+    // source's own R * C(array). The gate resistance follows the plate's
+    // level, which gives the signal-dependent settling of a near-Nyquist tone.
+    real  plate_p, plate_n;
+    real  vcm_held;
+    logic tracking;
+
+    assign tracking = sample & en_logic;
+
+    initial begin
+        plate_p   = 0.0;
+        plate_n   = 0.0;
+        vcm_held  = 0.3;
+        sampled_v = 0.0;
+    end
+
+    function automatic real gate_resistance(input real level);
+        real position;
+        int  below;
+        position = level * 10.0;
+        if (position <= 0.0)
+            return r_gate[0];
+        if (position >= LEVELS - 1)
+            return r_gate[LEVELS - 1];
+        below = int'($floor(position));
+        return r_gate[below] + (position - below) * (r_gate[below + 1] - r_gate[below]);
+    endfunction
+
+    function automatic real tracked(input real plate, input real source, input real c_msb, input real c_array);
+        real tau_ns;
+        tau_ns = 1e9 * (gate_resistance(plate) * c_msb + SOURCE_OHM * c_array);
+        return plate + (source - plate) * (1.0 - $exp(-STEP_NS / tau_ns));
+    endfunction
+
+    always @(posedge tracking)
+        while (tracking) begin
+            #(STEP_NS);
+            if (tracking) begin
+                plate_p = tracked(plate_p, vinp, c_bit_p[PLATES-1], c_array_p);
+                plate_n = tracked(plate_n, vinn, c_bit_n[PLATES-1], c_array_n);
+            end
+        end
+
+    // The top switches open as sample falls, which freezes the charge.
+    always @(negedge sample)
+        if (en_logic) begin
+            sampled_v = plate_p - plate_n;
+            vcm_held  = vcm;
+        end
+
+    // ------------------------------------------------------------------------
+    // DAC
+    // ------------------------------------------------------------------------
+    // Charge on each top plate is conserved from the sampling instant:
+    //   v_top = vcm + sum_k C_k (v_k - v_plate) / (C_array + C_att + C_par)
+    // The dummy unit b0 is driven to 0 on the P side and to vref on the N side.
+    function automatic real top_voltage(input real plate, input logic [9:0] bits, input logic dummy,
+                                        input logic side_n);
+        real charge, total;
+        charge = 0.0;
+        for (int k = 0; k < PLATES; k++) begin
+            real level, c_k;
+            level = (k == 0) ? (dummy ? vref : 0.0) : (bits[k-1] ? vref : 0.0);
+            c_k   = side_n ? c_bit_n[k] : c_bit_p[k];
+            charge += c_k * (level - plate);
+        end
+        total = side_n ? c_total_n : c_total_p;
+        return vcm_held + charge / total;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Comparator
+    // ------------------------------------------------------------------------
+    // It evaluates while clk_run is low in a conversion, and its decision
+    // must reach the latch before the next rising edge resets it. A late
+    // decision is lost and the latch keeps the previous one, as in the circuit.
+    real  top_p, top_n;
+    real  last_rise, high_time, period;
+    real  threshold, noise;
+    int   mode;
+    logic decision;
+
+    initial begin
+        cmp       = 1'b0;
+        last_rise = 0.0;
+        period    = 0.0;
+        high_time = 0.0;
+    end
+
+    always @(posedge clk_run) begin
+        if (last_rise > 0.0)
+            period = $realtime - last_rise;
+        last_rise = $realtime;
+    end
+
+    always @(negedge clk_run)
+        if (cmp_en && en_logic) begin
+            high_time = $realtime - last_rise;
+            mode      = speed ? 1 : 0;
+            top_p     = top_voltage(plate_p, dac_p, 1'b0, 1'b0);
+            top_n     = top_voltage(plate_n, dac_n, 1'b1, 1'b1);
+            threshold = cmp ? threshold_held1[mode] : threshold_held0[mode];
+            noise     = noise_rms[mode] * $itor($dist_normal(noise_seed, 0, 1000000)) / 1e6;
+            decision  = (top_n - top_p + noise) > threshold;
+            if (period > 0.0 && delay_ns[mode] < period - high_time)
+                cmp <= #(delay_ns[mode]) decision;
+        end
+
+endmodule
