@@ -1,0 +1,54 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# model_sndr.tcl   model SNDR on a near-Nyquist sine at one corner
+# ============================================================================
+
+set root [pwd]
+source [file join [file dirname [info script]] spice.tcl]
+
+set samples   1024
+set cycles    509
+set level_dbfs -0.5
+
+set run_dir [env_value SIGNOFF_DIR]
+set speed   [expr {round([env_value SIGNOFF_SPEED])}]
+
+# ----------------------------------------------------------------------------
+# Parameters of the corner
+# ----------------------------------------------------------------------------
+set params [file join $run_dir model.params]
+if {[catch {exec tclsh [file join $root model params.tcl] $params >@ stdout 2>@ stderr}]} {
+    fail "the block runs for the model parameters failed"
+}
+
+# ----------------------------------------------------------------------------
+# Model run
+# ----------------------------------------------------------------------------
+# The amplitude is the differential peak against the full scale of +-vref.
+set vref [env_value SIGNOFF_VREF]
+set amplitude [expr {$vref * pow(10.0, $level_dbfs / 20.0)}]
+set vvp   [file join $run_dir model_tb.vvp]
+set codes [file join $run_dir sine_codes.txt]
+file delete -force $codes
+
+if {[catch {exec iverilog -g2012 -o $vvp \
+        [file join $root model model_tb.sv] \
+        [file join $root model sar_adc_model.sv] \
+        [file join $root rtl sar_logic.sv] >@ stdout 2>@ stderr}]} {
+    fail "the model did not compile"
+}
+if {[catch {exec vvp -n $vvp +model_params=$params +speed=$speed +codes=$codes \
+        +sine +samples=$samples +cycles=$cycles +amplitude=$amplitude >@ stdout 2>@ stderr}]} {
+    fail "the model run failed"
+}
+
+# ----------------------------------------------------------------------------
+# SNDR
+# ----------------------------------------------------------------------------
+if {[catch {exec python3 [file join $root measure sndr.py] $codes --cycles $cycles 2>@ stderr} report]} {
+    fail "sndr.py failed on $codes"
+}
+if {![regexp -line {^sndr_db = \S+$} $report]} {
+    fail "sndr.py printed no sndr_db"
+}
+puts $report
