@@ -58,6 +58,8 @@ module sar_adc_model #(
             if ($fgets(line, handle) == 0)
                 break;
             line_number++;
+            while (line.len() > 0 && (line[line.len()-1] == "\n" || line[line.len()-1] == "\r"))
+                line = line.substr(0, line.len() - 2);
 
             cut = -1;
             for (int i = 0; i < line.len(); i++)

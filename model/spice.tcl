@@ -103,7 +103,10 @@ proc run_deck {name} {
     set deck [file join $::run_dir $name.sp]
     set log  [file join $::run_dir $name.log]
     set start [clock milliseconds]
+    set here [pwd]
+    cd $::run_dir
     set failed [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set text [read_text $log]
     if {$failed} {

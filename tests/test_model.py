@@ -1,0 +1,140 @@
+# ============================================================================
+# test_model.py   tests of the real-number model in Icarus
+# ============================================================================
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure import codes  # noqa: E402
+
+SOURCES = [os.path.join(ROOT, "model", "model_tb.sv"),
+           os.path.join(ROOT, "model", "sar_adc_model.sv"),
+           os.path.join(ROOT, "rtl", "sar_logic.sv")]
+
+INPUTS = [-0.969727, 0.700195, -0.432617, 0.969727, -0.129883, 0.426758, -0.706055, 0.133789]
+UNIT_F = 2.1e-15
+
+
+# ----------------------------------------------------------------------------
+# Parameter files
+# ----------------------------------------------------------------------------
+
+def ideal_parameters(**changes):
+    """A converter with binary capacitors, a quiet comparator with no offset
+    and a fast gate."""
+    values = {
+        "cmp_threshold_held0_fast": 0.0, "cmp_threshold_held1_fast": 0.0,
+        "cmp_threshold_held0_slow": 0.0, "cmp_threshold_held1_slow": 0.0,
+        "cmp_noise_fast": 0.0, "cmp_noise_slow": 0.0,
+        "cmp_delay_fast": 2e-9, "cmp_delay_slow": 3e-9,
+        "c_att_p": 1.7e-12, "c_att_n": 1.7e-12, "c_par_p": 20e-15, "c_par_n": 20e-15,
+    }
+    for level in range(11):
+        values[f"r_gate_{level // 10}v{level % 10}"] = 150.0
+    for side in "pn":
+        for bit in range(11):
+            values[f"c_{side}_b{bit}"] = UNIT_F * (1 if bit == 0 else 1 << (bit - 1))
+    values.update(changes)
+    return values
+
+
+def write_parameters(path, values, extra_lines=()):
+    with open(path, "w") as handle:
+        handle.write("# test parameters\n")
+        for name, value in values.items():
+            if value is not None:
+                handle.write(f"{name} {value!r}  # SI\n")
+        for line in extra_lines:
+            handle.write(line + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    vvp = folder / "model_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + SOURCES, check=True)
+    return vvp
+
+
+def run_dc(model, folder, values, speed=1, extra_lines=()):
+    params = folder / "model.params"
+    write_parameters(params, values, extra_lines)
+    inputs = folder / "inputs.txt"
+    inputs.write_text("".join(f"{value}\n" for value in INPUTS))
+    record = folder / "codes.txt"
+    result = subprocess.run(["vvp", "-n", str(model), f"+model_params={params}", f"+speed={speed}",
+                             f"+codes={record}", f"+dc={inputs}"],
+                            capture_output=True, text=True)
+    pairs = []
+    if result.returncode == 0:
+        for line in record.read_text().splitlines():
+            if line.startswith("#"):
+                continue
+            code, sampled = line.split()
+            pairs.append((int(code), float(sampled)))
+    return result, pairs
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("speed", [1, 0])
+def test_ideal_model_gives_ideal_codes(model, tmp_path, speed):
+    result, pairs = run_dc(model, tmp_path, ideal_parameters(), speed)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert [code for code, _ in pairs] == [codes.ideal_code(value) for value in INPUTS]
+    for (_, sampled), value in zip(pairs, INPUTS):
+        assert sampled == pytest.approx(value, abs=1e-5)
+
+
+def test_offset_moves_the_codes(model, tmp_path):
+    # one LSB at the input, referred through the attenuation; every input
+    # lies mid-code, so each code falls by exactly one
+    shift = 2.0 / 1024 * 1024 * UNIT_F / (1024 * UNIT_F + 1.72e-12)
+    values = ideal_parameters(cmp_threshold_held0_fast=shift, cmp_threshold_held1_fast=shift)
+    result, pairs = run_dc(model, tmp_path, values)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert [code for code, _ in pairs] == [codes.ideal_code(value) - 1 for value in INPUTS]
+
+
+def test_late_decision_is_missed(model, tmp_path):
+    # longer than the low half of a fast period, so no decision reaches the
+    # logic and every bit keeps the latch's start value of 0
+    result, pairs = run_dc(model, tmp_path, ideal_parameters(cmp_delay_fast=25e-9))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert [code for code, _ in pairs] == [0] * len(INPUTS)
+
+
+# ----------------------------------------------------------------------------
+# Parameter file errors
+# ----------------------------------------------------------------------------
+
+def test_missing_key_stops_the_run(model, tmp_path):
+    result, _ = run_dc(model, tmp_path, ideal_parameters(cmp_noise_slow=None))
+    assert result.returncode != 0
+    assert "no parameter cmp_noise_slow" in result.stdout + result.stderr
+
+
+def test_unparsed_line_stops_the_run(model, tmp_path):
+    result, _ = run_dc(model, tmp_path, ideal_parameters(), extra_lines=["c_par_n 20e-15 fF"])
+    assert result.returncode != 0
+    assert "expected 'name value'" in result.stdout + result.stderr
+
+
+def test_missing_file_stops_the_run(model, tmp_path):
+    result = subprocess.run(["vvp", "-n", str(model), f"+model_params={tmp_path / 'none'}", "+speed=1",
+                            f"+codes={tmp_path / 'codes.txt'}", "+sine", "+samples=4", "+cycles=1",
+                            "+amplitude=0.5"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "cannot open parameter file" in result.stdout + result.stderr
