@@ -121,6 +121,7 @@ module sar_adc_model #(
     // ------------------------------------------------------------------------
     // Figures for the logic bench
     // ------------------------------------------------------------------------
+    // error_lsb takes vref = 1.0 V until the first sampling phase.
     real sampled_v;
     real error_lsb;
 
@@ -145,9 +146,19 @@ module sar_adc_model #(
         return a > b ? a : b;
     endfunction
 
+    // Offset and hysteresis, 4.5 sigma of noise in the worse mode, the DAC's
+    // deviation and the quantisation, in LSB at the input
+    function automatic real error_bound_lsb(input real reference);
+        real comparator_lsb, comparator_v;
+        comparator_lsb = alpha * 2.0 * reference / 1024.0;
+        comparator_v   = max_real(
+            max_real(abs_real(threshold_held0[0]), abs_real(threshold_held1[0])) + 4.5 * noise_rms[0],
+            max_real(abs_real(threshold_held0[1]), abs_real(threshold_held1[1])) + 4.5 * noise_rms[1]);
+        return 0.5 + dac_deviation_lsb() + comparator_v / comparator_lsb;
+    endfunction
+
     initial begin
         string level_name;
-        real   lsb_input, comparator_lsb;
 
         read_param_file();
         if (!$value$plusargs("model_seed=%d", noise_seed))
@@ -196,14 +207,7 @@ module sar_adc_model #(
             if (c_bit_p[k] <= 0.0 || c_bit_n[k] <= 0.0)
                 $fatal(1, "sar_adc_model: bit capacitance not positive in %s", param_file);
 
-        // Error bound, worst mode, referred to the input
-        lsb_input      = 2.0 * 1.0 / 1024.0;
-        comparator_lsb = alpha * lsb_input;
-        error_lsb      = 0.5 + dac_deviation_lsb();
-        error_lsb     += max_real(
-            max_real(abs_real(threshold_held0[0]), abs_real(threshold_held1[0])) + 4.5 * noise_rms[0],
-            max_real(abs_real(threshold_held0[1]), abs_real(threshold_held1[1])) + 4.5 * noise_rms[1])
-            / comparator_lsb;
+        error_lsb = error_bound_lsb(1.0);
     end
 
     // ------------------------------------------------------------------------
@@ -312,6 +316,7 @@ module sar_adc_model #(
         if (en_logic) begin
             sampled_v = plate_p - plate_n;
             vcm_held  = vcm;
+            error_lsb = error_bound_lsb(vref);
         end
 
     // ------------------------------------------------------------------------
