@@ -138,3 +138,42 @@ def test_missing_file_stops_the_run(model, tmp_path):
                             "+amplitude=0.5"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "cannot open parameter file" in result.stdout + result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Sampling distortion
+# ----------------------------------------------------------------------------
+
+def run_sine(model, folder, values, samples=256, cycles=127):
+    params = folder / "model.params"
+    write_parameters(params, values)
+    record = folder / "codes.txt"
+    subprocess.run(["vvp", "-n", str(model), f"+model_params={params}", "+speed=1", f"+codes={record}",
+                    "+sine", f"+samples={samples}", f"+cycles={cycles}", "+amplitude=0.944"],
+                   check=True, capture_output=True)
+    tone = [int(line) for line in record.read_text().splitlines() if not line.startswith("#")]
+    assert len(tone) == samples
+    return tone
+
+
+def third_harmonic_dbc(tone, cycles):
+    numpy = pytest.importorskip("numpy")
+    values = numpy.asarray(tone, dtype=float)
+    power = numpy.abs(numpy.fft.rfft(values - values.mean())) ** 2
+    third = (3 * cycles) % len(tone)
+    third = min(third, len(tone) - third)
+    return 10 * numpy.log10(power[third] / power[cycles])
+
+
+def test_steady_gate_gives_no_third_harmonic(model, tmp_path):
+    tone = run_sine(model, tmp_path, ideal_parameters())
+    assert third_harmonic_dbc(tone, 127) < -65
+
+
+def test_gate_dead_at_mid_scale_gives_a_third_harmonic(model, tmp_path):
+    # 2.8 kohm more at mid-scale on the MSB's 1.08 pF, a 3 ns change of the
+    # time constant, which a near-Nyquist tone turns into about -46 dBc
+    gate = {f"r_gate_{level // 10}v{level % 10}": 200.0 + 2800.0 * max(0.0, 1 - abs(level - 5) / 5)
+            for level in range(11)}
+    tone = run_sine(model, tmp_path, ideal_parameters(**gate))
+    assert -52 < third_harmonic_dbc(tone, 127) < -40
