@@ -88,7 +88,8 @@ if {[catch {exec iverilog -g2012 -o $vvp \
         [file join $root rtl sar_logic.sv] >@ stdout 2>@ stderr}]} {
     fail "the model did not compile"
 }
-if {[catch {exec vvp -n $vvp +model_params=$params +speed=$speed +codes=$codes +dc=$dc_file \
+# The transient of the transistors has no noise, so neither has the model.
+if {[catch {exec vvp -n $vvp +model_params=$params +model_noiseless +speed=$speed +codes=$codes +dc=$dc_file \
         >@ stdout 2>@ stderr}]} {
     fail "the model run failed"
 }

@@ -2,8 +2,6 @@
 # ============================================================================
 # params.tcl   model parameters of one corner from block runs
 # ============================================================================
-# Usage: tclsh model/params.tcl OUTFILE [--nominal]
-# OUTFILE is taken in $SIGNOFF_DIR when it has no folder.
 
 set root [pwd]
 source [file join [file dirname [info script]] spice.tcl]
@@ -31,13 +29,14 @@ if {$out_file eq ""} {
 set run_dir [env_value SIGNOFF_DIR]
 set corner  [env_value SIGNOFF_CORNER]
 set vref    [env_value SIGNOFF_VREF]
-set vcm     [env_value SIGNOFF_VCM]
+
+# a bare file name goes in the run folder
 if {[file dirname $out_file] eq "."} {
     set out_file [file join $run_dir $out_file]
 }
 
 # One fixed draw for every block: the sample's own seed if signoff gives
-# one, else seed 1.
+# one, else seed 1. The delay runs without mismatch (see below).
 set seed 1
 if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
     set seed $env(SIGNOFF_SEED)
@@ -100,8 +99,9 @@ set step_ns 4.0
 set first_ns 2.0
 set top_ns [expr {$first_ns + 11 * $step_ns}]
 set stop_ns [expr {$top_ns + $step_ns}]
+set top_step 0.1
 
-set body ".param speed = 1\n.param top_step = 0.1\n\n"
+set body ".param speed = 1\n.param top_step = $top_step\n\n"
 append body "VDD   vdd  0 {vdd}\n"
 append body "VCM   vcm  0 {vcm}\n"
 append body "VSMP  smp_top 0 0\n"
@@ -145,8 +145,8 @@ foreach side {p n} {
     set pin [expr {$side eq "p" ? "VATTP" : "VATTN"}]
     append body "meas tran q_${side}_top integ i($source) from=${from}n to=${stop_ns}n\n"
     append body "meas tran q_${side}_att integ i($pin) from=${from}n to=${stop_ns}n\n"
-    append body "let c_${side}_top = abs(q_${side}_top)/0.1\n"
-    append body "let c_${side}_att = abs(q_${side}_att)/0.1\n"
+    append body "let c_${side}_top = abs(q_${side}_top)/$top_step\n"
+    append body "let c_${side}_att = abs(q_${side}_att)/$top_step\n"
     append body "echo \"c_${side}_top = \$&c_${side}_top\"\n"
     append body "echo \"c_${side}_att = \$&c_${side}_att\"\n"
 }

@@ -117,6 +117,7 @@ module sar_adc_model #(
     real c_array_p, c_array_n, c_total_p, c_total_n;
     real alpha;
     int  noise_seed;
+    bit  noiseless;
 
     // ------------------------------------------------------------------------
     // Figures for the logic bench
@@ -163,6 +164,7 @@ module sar_adc_model #(
         read_param_file();
         if (!$value$plusargs("model_seed=%d", noise_seed))
             noise_seed = 1;
+        noiseless = $test$plusargs("model_noiseless");
 
         threshold_held0[1] = param("cmp_threshold_held0_fast");
         threshold_held1[1] = param("cmp_threshold_held1_fast");
@@ -170,6 +172,10 @@ module sar_adc_model #(
         threshold_held1[0] = param("cmp_threshold_held1_slow");
         noise_rms[1]       = param("cmp_noise_fast");
         noise_rms[0]       = param("cmp_noise_slow");
+        if (noiseless) begin
+            noise_rms[0] = 0.0;
+            noise_rms[1] = 0.0;
+        end
         delay_ns[1]        = 1e9 * param("cmp_delay_fast");
         delay_ns[0]        = 1e9 * param("cmp_delay_slow");
 
