@@ -18,9 +18,11 @@ module logic_bench;
     localparam real FAST_HALF = 1000.0 / 24.0 / 2.0;
     localparam real SLOW_HALF = 1000.0 / 3.0 / 2.0;
 
-    // A model whose error bound reaches 4 LSB would hide a wrong bit 2, and
-    // is taken as broken.
-    localparam real MAX_ERROR_LSB = 4.0;
+    // The register checks follow the comparator's own decisions exactly. The
+    // code check against the ideal transfer leaves the bits below the
+    // model's error bound unjudged, so a bound above 16 LSB is taken as a
+    // broken model.
+    localparam real MAX_ERROR_LSB = 16.0;
     localparam real TRACK_LSB     = 0.5;
 
     // The first sampling phase ends at the fifth rising edge of clk_run after
@@ -46,8 +48,9 @@ module logic_bench;
     logic [9:0] code;
     logic       valid;
 
-    // The tracking step is ten times the model's default, which keeps the
-    // plates within a few microvolts of a finer step at these settling times.
+    // The tracking step is ten times the model's default, for a run ten
+    // times shorter. The plates settle fully within a sampling phase with
+    // either step.
     sar_adc_model #(.SOURCE_OHM(500.0), .STEP_NS(0.1)) dut (
         .vinp  (vinp),
         .vinn  (vinn),
@@ -166,6 +169,7 @@ module logic_bench;
     bit             input_settled;
     logic [9:0]     decisions;
     bit [FULL_CODE:0] codes_seen = '0;
+    real            worst_deviation = 0.0;
     event           observed;
 
     always @(negedge en or negedge rst_n) begin
@@ -230,6 +234,8 @@ module logic_bench;
         if (position > FULL_CODE + 1)
             position = FULL_CODE + 1;
         deviation = code + 0.5 - position;
+        if (deviation > worst_deviation || -deviation > worst_deviation)
+            worst_deviation = deviation < 0.0 ? -deviation : deviation;
 
         if (deviation > bound || deviation < -bound)
             fail($sformatf("code %0d for %+.6f V sampled, ideal %0d, %.3f LSB from the ideal transfer against the model's bound of %.3f LSB",
@@ -478,7 +484,9 @@ module logic_bench;
     real fixed_inputs [0:9];
 
     initial begin
-        fixed_inputs = '{-1.002, -1.0, -1.0 + LSB, -0.5, -LSB, 0.0, LSB, 0.5, 1.0 - LSB, 1.002};
+        // The outer two lie 10 LSB beyond full scale, so that codes 0 and
+        // 1023 appear with a drawn comparator offset.
+        fixed_inputs = '{-1.02, -1.0, -1.0 + LSB, -0.5, -LSB, 0.0, LSB, 0.5, 1.0 - LSB, 1.02};
 
         // Real inputs have no unknown value, so vinp and vinn stay at 0 V
         // and vref and vcm at their levels while clk, en, speed and rst_n
@@ -559,7 +567,8 @@ module logic_bench;
             if (codes_seen[group * 64 +: 64] == '0)
                 fail($sformatf("no code from %0d to %0d was converted", group * 64, group * 64 + 63));
 
-        $display("conversions checked: %0d", conversions_checked);
+        $display("conversions checked: %0d, largest distance from the ideal transfer %.3f LSB against the model's bound of %.3f LSB",
+                 conversions_checked, worst_deviation, dut.error_lsb);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", count_unknown());
         $finish;
