@@ -9,7 +9,7 @@ CORNER ?= tt
 SPEED  ?= 1
 SIM_JOBS ?= 1
 
-.PHONY: all netlists logic flow layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch
+.PHONY: all netlists logic flow layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch density
 
 all: netlists logic flow layout
 
@@ -109,6 +109,13 @@ mismatch: all
 	signoff sim mismatch/adc.toml adc_dc -j $(SIM_JOBS) --corner tt --at speed=1 --samples 5 \
 	    > build/mismatch/adc_dc.log 2>&1 || (cat build/mismatch/adc_dc.log; exit 1)
 	@grep -h "offset_lsb\|residual_error_lsb\|code_error_lsb\|^row " build/mismatch/adc_dc.log
+
+# DNL, INL and missing codes of the model on a slow ramp at slow_cold
+density: all
+	mkdir -p build/density
+	signoff sim density/adc.toml model_density --corner slow_cold > build/density/model_density.log 2>&1 \
+	    || (cat build/density/model_density.log; exit 1)
+	@grep -h "^model_density\|^missing codes" build/density/model_density.log
 
 FORCE:
 
