@@ -27,7 +27,9 @@ module density_bench;
     logic [9:0] code;
     logic       valid;
 
-    sar_adc_model #(.SOURCE_OHM(500.0)) dut (
+    // The plates settle fully within a sampling phase with the tenfold
+    // tracking step too, which makes the run ten times shorter.
+    sar_adc_model #(.SOURCE_OHM(500.0), .STEP_NS(0.1)) dut (
         .vinp  (vinp),
         .vinn  (vinn),
         .vref  (vref),
