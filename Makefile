@@ -115,7 +115,8 @@ density: all
 	mkdir -p build/density
 	signoff sim density/adc.toml model_density --corner slow_cold > build/density/model_density.log 2>&1 \
 	    || (cat build/density/model_density.log; exit 1)
-	@grep -h "^model_density\|^missing codes" build/density/model_density.log
+	@grep -h "^model_density" build/density/model_density.log
+	@grep -h "at code\|^missing codes" build/signoff/adc-density.sim.model_density/spec/model_density/slow_cold/command.log
 
 FORCE:
 

@@ -161,6 +161,7 @@ module logic_bench;
     int             phase = -1;
     int             since_release = 0;
     int             conversions_checked = 0;
+    int             interruptions_made = 0;
     realtime        last_drop = -1.0;
     realtime        observed_time = 0.0;
     logic           was_sample = 1'b1;
@@ -206,6 +207,12 @@ module logic_bench;
         return (decisions & upper) | (10'd1 << bit_index);
     endfunction
 
+    function automatic string cycle_text();
+        if (phase < 0)
+            return "outside a conversion";
+        return $sformatf("in cycle %0d", phase);
+    endfunction
+
     task automatic check_drivers(input logic [9:0] trial, input bit converting);
         logic [9:0] dac_p, dac_n;
         logic       cmp_en;
@@ -213,11 +220,11 @@ module logic_bench;
         dac_n  = dut.logic_core.dac_n;
         cmp_en = dut.logic_core.cmp_en;
         if (dac_p !== trial)
-            fail($sformatf("dac_p %b in cycle %0d, expected %b", dac_p, phase, trial));
+            fail($sformatf("dac_p %b %s, expected %b", dac_p, cycle_text(), trial));
         if (dac_n !== (converting ? ~trial : 10'd0))
-            fail($sformatf("dac_n %b with dac_p %b in cycle %0d", dac_n, dac_p, phase));
+            fail($sformatf("dac_n %b with dac_p %b %s", dac_n, dac_p, cycle_text()));
         if (cmp_en !== converting)
-            fail($sformatf("cmp_en %b in cycle %0d", cmp_en, phase));
+            fail($sformatf("cmp_en %b %s", cmp_en, cycle_text()));
     endtask
 
     task automatic check_code();
@@ -416,6 +423,7 @@ module logic_bench;
     task automatic drop_enable(input int cycle, input real fraction, input real periods);
         wait_point(cycle, fraction);
         en = 1'b0;
+        interruptions_made++;
         set_input(uniform(-VREF, VREF));
         #(periods * 2.0 * half_period);
         en = 1'b1;
@@ -431,14 +439,15 @@ module logic_bench;
         else
             @(negedge clk);
         rst_n = 1'b0;
+        interruptions_made++;
         set_input(uniform(-VREF, VREF));
         #(4.5 * half_period);
         rst_n = 1'b1;
         wait_conversion($sformatf("after rst_n fell in cycle %0d", cycle));
     endtask
 
-    // Random start and width, each a quarter period or more from any edge
-    // of clk, so that the release never races a rising edge.
+    // Random start and width, both kept a tenth of a half period or more
+    // from any edge of clk, so that the release never races a rising edge.
     task automatic random_pulse(input bit on_enable);
         int  skip;
         real start, width;
@@ -452,6 +461,7 @@ module logic_bench;
             en = 1'b0;
         else
             rst_n = 1'b0;
+        interruptions_made++;
         set_input(uniform(-VREF, VREF));
         #(width * half_period);
         if (on_enable)
@@ -545,6 +555,8 @@ module logic_bench;
         end
 
         // slow mode
+        wait_phase(0);
+        set_mode(1'b0);
         repeat (SLOW_CODES)
             convert(uniform(-VREF, VREF));
 
@@ -567,8 +579,9 @@ module logic_bench;
             if (codes_seen[group * 64 +: 64] == '0)
                 fail($sformatf("no code from %0d to %0d was converted", group * 64, group * 64 + 63));
 
-        $display("conversions checked: %0d, largest distance from the ideal transfer %.3f LSB against the model's bound of %.3f LSB",
-                 conversions_checked, worst_deviation, dut.error_lsb);
+        $display("conversions checked: %0d, interruptions by en or rst_n: %0d", conversions_checked, interruptions_made);
+        $display("largest distance from the ideal transfer: %.3f LSB, against the model's bound of %.3f LSB",
+                 worst_deviation, dut.error_lsb);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", count_unknown());
         $finish;
