@@ -9,7 +9,7 @@ CORNER ?= tt
 SPEED  ?= 1
 SIM_JOBS ?= 1
 
-.PHONY: all netlists logic flow layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch
+.PHONY: all netlists logic flow pnr layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch
 
 all: netlists logic flow layout
 
@@ -38,6 +38,10 @@ flow: build/flow/sar_logic.sp
 build/flow/sar_logic.sp: flow/synth.tcl rtl/sar_logic.sv
 	mkdir -p build/flow
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
+
+# Place and route with the stock flow, and timing at slow and fast
+pnr:
+	tclsh flow/logic_flow.tcl
 
 # ----------------------------------------------------------------------------
 # Comparator layout
