@@ -9,7 +9,7 @@ CORNER ?= tt
 SPEED  ?= 1
 SIM_JOBS ?= 1
 
-.PHONY: all netlists logic flow pnr layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch
+.PHONY: all netlists logic flow pnr pnr-plot layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch
 
 all: netlists logic flow layout
 
@@ -42,6 +42,12 @@ build/flow/sar_logic.sp: flow/synth.tcl rtl/sar_logic.sv
 # Place and route with the stock flow, and timing at slow and fast
 pnr:
 	tclsh flow/logic_flow.tcl
+
+# a picture of the routed logic, after make pnr
+PNR_GDS := build/pnr/results/ihp-sg13g2/sar_logic/base/6_final.gds
+
+pnr-plot:
+	$(LAYOUT_PYTHON) layout/plot.py $(PNR_GDS) build/pnr/sar_logic.png --width 700
 
 # ----------------------------------------------------------------------------
 # Comparator layout
