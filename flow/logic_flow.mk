@@ -31,6 +31,9 @@ export SETUP_SLACK_MARGIN = 0.1
 # ----------------------------------------------------------------------------
 # Floorplan and power
 # ----------------------------------------------------------------------------
+# The ring fills 16.5 um of the core margin. The stock 17.5 um left the
+# pins at the die's edge next to the ring's via stacks, where the router
+# needed many passes to clear one Metal3 spacing error.
 export CORE_UTILIZATION   = 40
 export CORE_MARGIN        = 20
 export PLACE_DENSITY      = 0.60
@@ -39,10 +42,6 @@ export PWR_NETS_VOLTAGES  = vdd_logic 1.08
 export GND_NETS_VOLTAGES  = vss 0.0
 export MAKE_TRACKS        = $(FLOW_DIR)/logic_tracks.tcl
 export FASTROUTE_TCL      = $(FLOW_DIR)/logic_fastroute.tcl
-
-# The ring fills 16.5 um of the margin. The stock 17.5 um left the pins
-# at the die's edge next to its via stacks, where the router needed many
-# passes to clear one Metal3 spacing error.
 
 # Decap cells would add leakage on vdd_logic, which has its own capacitor.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
@@ -54,4 +53,10 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
 
+# ----------------------------------------------------------------------------
+# Threads
+# ----------------------------------------------------------------------------
+# One thread. On a block this small the global placer's threads spin, and
+# with eight it once took 130 CPU seconds in each of its two runs, against
+# under one second on one.
 export NUM_CORES ?= 1
