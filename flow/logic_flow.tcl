@@ -163,7 +163,7 @@ foreach corner $corners {
     if {![regexp {ANT-0002\] Found (\d+) net violations} $text(antennas) -> antennas]} {
         fail "no antenna count in $log"
     }
-    regexp -line {^layout: .*$} $report layout
+    if {![regexp -line {^layout: .*$} $report layout]} { fail "no cell count in $log" }
 }
 
 puts "sar_logic $layout"
