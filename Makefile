@@ -9,7 +9,7 @@ CORNER ?= tt
 SPEED  ?= 1
 SIM_JOBS ?= 1
 
-.PHONY: all netlists logic flow layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch density
+.PHONY: all netlists logic flow pnr pnr-plot layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch density
 
 all: netlists logic flow layout
 
@@ -38,6 +38,16 @@ flow: build/flow/sar_logic.sp
 build/flow/sar_logic.sp: flow/synth.tcl rtl/sar_logic.sv
 	mkdir -p build/flow
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
+
+# Place and route with the stock flow, and timing at slow and fast
+pnr:
+	tclsh flow/logic_flow.tcl
+
+# a picture of the routed logic, after make pnr
+PNR_GDS := build/pnr/results/ihp-sg13g2/sar_logic/base/6_final.gds
+
+pnr-plot:
+	$(LAYOUT_PYTHON) layout/plot.py $(PNR_GDS) build/pnr/sar_logic.png --width 700
 
 # ----------------------------------------------------------------------------
 # Comparator layout
