@@ -9,7 +9,7 @@ CORNER ?= tt
 SPEED  ?= 1
 SIM_JOBS ?= 1
 
-.PHONY: all netlists logic flow layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch
+.PHONY: all netlists logic flow pnr pnr-plot layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch density
 
 all: netlists logic flow layout
 
@@ -38,6 +38,16 @@ flow: build/flow/sar_logic.sp
 build/flow/sar_logic.sp: flow/synth.tcl rtl/sar_logic.sv
 	mkdir -p build/flow
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
+
+# Place and route with the stock flow, and timing at slow and fast
+pnr:
+	tclsh flow/logic_flow.tcl
+
+# a picture of the routed logic, after make pnr
+PNR_GDS := build/pnr/results/ihp-sg13g2/sar_logic/base/6_final.gds
+
+pnr-plot:
+	$(LAYOUT_PYTHON) layout/plot.py $(PNR_GDS) build/pnr/sar_logic.png --width 700
 
 # ----------------------------------------------------------------------------
 # Comparator layout
@@ -109,6 +119,14 @@ mismatch: all
 	signoff sim mismatch/adc.toml adc_dc -j $(SIM_JOBS) --corner tt --at speed=1 --samples 5 \
 	    > build/mismatch/adc_dc.log 2>&1 || (cat build/mismatch/adc_dc.log; exit 1)
 	@grep -h "offset_lsb\|residual_error_lsb\|code_error_lsb\|^row " build/mismatch/adc_dc.log
+
+# DNL, INL and missing codes of the model on a slow ramp at slow_cold
+density: all
+	mkdir -p build/density
+	signoff sim density/adc.toml model_density --corner slow_cold > build/density/model_density.log 2>&1 \
+	    || (cat build/density/model_density.log; exit 1)
+	@grep -h "^model_density" build/density/model_density.log
+	@grep -h "at code\|^missing codes" build/signoff/adc-density.sim.model_density/spec/model_density/slow_cold/command.log
 
 FORCE:
 
