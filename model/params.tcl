@@ -173,6 +173,46 @@ foreach side {p n} {
 }
 
 # ----------------------------------------------------------------------------
+# Top switches: leakage of the open switch against the plate's level
+# ----------------------------------------------------------------------------
+# A full-scale trial takes one top plate close to vss, where the open switch
+# conducts from vcm onto the floating plate. The current into each plate is
+# taken at 25 mV steps from 0 V to 0.6 V.
+set body ".param speed = 1\n"
+append body "VCM   vcm 0 {vcm}\n"
+append body "VSMP  smp_top 0 0\n"
+append body "VTOP  plate 0 0\n"
+append body "VSP   plate top_p 0\n"
+append body "VSN   plate top_n 0\n"
+append body "XTOP  top_p top_n vcm smp_top 0 top_switch\n"
+append body ".control\n"
+append body "dc VTOP 0 0.6 0.025\n"
+append body "let into_p = -i(VSP)\n"
+append body "let into_n = -i(VSN)\n"
+append body "let points = length(into_p)\n"
+append body "echo \"leak_points = \$&points\"\n"
+for {set level 0} {$level <= 24} {incr level} {
+    set name [format "%03dmv" [expr {25 * $level}]]
+    append body "let leak = into_p\[$level\]\n"
+    append body "echo \"i_leak_p_$name = \$&leak\"\n"
+    append body "let leak = into_n\[$level\]\n"
+    append body "echo \"i_leak_n_$name = \$&leak\"\n"
+}
+append body "quit\n.endc\n.end\n"
+
+write_deck leak "model_params: leakage of the open top switches" $header $body
+set log [run_deck leak]
+if {[figure $log leak_points] != 25} {
+    fail "the leakage sweep gave [figure $log leak_points] points, expected 25"
+}
+foreach side {p n} {
+    for {set level 0} {$level <= 24} {incr level} {
+        set name [format "i_leak_%s_%03dmv" $side [expr {25 * $level}]]
+        keep $name [figure $log $name] A
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------
 set text "# model parameters, corner $corner, $draw\n"

@@ -7,6 +7,7 @@
 module sar_adc_model #(
     parameter real SOURCE_OHM        = 0.0,
     parameter real STEP_NS           = 0.01,
+    parameter real LEAK_STEP_NS      = 0.5,
     parameter real EN_LOGIC_DELAY_NS = 10.0
 ) (
     input  var real  vinp,
@@ -24,11 +25,13 @@ module sar_adc_model #(
     localparam int BITS   = 10;
     localparam int PLATES = BITS + 1;
     localparam int LEVELS = 11;
+    localparam int LEAK_LEVELS = 25;
+    localparam real LEAK_LEVEL_V = 0.025;
 
     // ------------------------------------------------------------------------
     // Parameter file
     // ------------------------------------------------------------------------
-    localparam int MAX_KEYS = 128;
+    localparam int MAX_KEYS = 160;
 
     string param_file;
     string key_names  [0:MAX_KEYS-1];
@@ -114,6 +117,8 @@ module sar_adc_model #(
     real c_bit_p         [0:PLATES-1];
     real c_bit_n         [0:PLATES-1];
     real c_att_p, c_att_n, c_par_p, c_par_n;
+    real leak_p          [0:LEAK_LEVELS-1];
+    real leak_n          [0:LEAK_LEVELS-1];
     real c_array_p, c_array_n, c_total_p, c_total_n;
     real alpha;
     int  noise_seed;
@@ -192,6 +197,11 @@ module sar_adc_model #(
         c_att_n = param("c_att_n");
         c_par_p = param("c_par_p");
         c_par_n = param("c_par_n");
+
+        for (int level = 0; level < LEAK_LEVELS; level++) begin
+            leak_p[level] = param($sformatf("i_leak_p_%03dmv", 25 * level));
+            leak_n[level] = param($sformatf("i_leak_n_%03dmv", 25 * level));
+        end
 
         c_array_p = 0.0;
         c_array_n = 0.0;
@@ -328,9 +338,12 @@ module sar_adc_model #(
     // ------------------------------------------------------------------------
     // DAC
     // ------------------------------------------------------------------------
-    // Charge on each top plate is conserved from the sampling instant:
-    //   v_top = vcm + sum_k C_k (v_k - v_plate) / (C_array + C_att + C_par)
+    // Charge on each top plate is conserved from the sampling instant, but
+    // for what the open top switch leaks onto it:
+    //   v_top = vcm + (sum_k C_k (v_k - v_plate) + Q_leak) / (C_array + C_att + C_par)
     // The dummy unit b0 is driven to 0 on the P side and to vref on the N side.
+    real leak_charge_p, leak_charge_n;
+
     function automatic real top_voltage(input real plate, input logic [9:0] bits, input logic dummy,
                                         input logic side_n);
         real charge, total;
@@ -341,9 +354,45 @@ module sar_adc_model #(
             c_k   = side_n ? c_bit_n[k] : c_bit_p[k];
             charge += c_k * (level - plate);
         end
+        charge += side_n ? leak_charge_n : leak_charge_p;
         total = side_n ? c_total_n : c_total_p;
         return vcm_held + charge / total;
     endfunction
+
+    function automatic real leak_current(input real top, input logic side_n);
+        real position;
+        int  below;
+        real below_current, above_current;
+        position = top / LEAK_LEVEL_V;
+        if (position <= 0.0)
+            return side_n ? leak_n[0] : leak_p[0];
+        if (position >= LEAK_LEVELS - 1)
+            return side_n ? leak_n[LEAK_LEVELS-1] : leak_p[LEAK_LEVELS-1];
+        below = int'($floor(position));
+        below_current = side_n ? leak_n[below] : leak_p[below];
+        above_current = side_n ? leak_n[below + 1] : leak_p[below + 1];
+        return below_current + (position - below) * (above_current - below_current);
+    endfunction
+
+    // Leakage through the hold, at the top voltage of the trial in force
+    real leak_top_p, leak_top_n;
+
+    initial begin
+        leak_charge_p = 0.0;
+        leak_charge_n = 0.0;
+    end
+
+    always @(negedge sample) begin
+        leak_charge_p = 0.0;
+        leak_charge_n = 0.0;
+        while (!sample && en_logic) begin
+            #(LEAK_STEP_NS);
+            leak_top_p = top_voltage(plate_p, dac_p, 1'b0, 1'b0);
+            leak_top_n = top_voltage(plate_n, dac_n, 1'b1, 1'b1);
+            leak_charge_p += leak_current(leak_top_p, 1'b0) * LEAK_STEP_NS * 1e-9;
+            leak_charge_n += leak_current(leak_top_n, 1'b1) * LEAK_STEP_NS * 1e-9;
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Comparator

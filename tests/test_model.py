@@ -38,6 +38,9 @@ def ideal_parameters(**changes):
     for level in range(11):
         values[f"r_gate_{level // 10}v{level % 10}"] = 150.0
     for side in "pn":
+        for level in range(25):
+            values[f"i_leak_{side}_{25 * level:03d}mv"] = 0.0
+    for side in "pn":
         for bit in range(11):
             values[f"c_{side}_b{bit}"] = UNIT_F * (1 if bit == 0 else 1 << (bit - 1))
     values.update(changes)
@@ -114,6 +117,18 @@ def test_late_decision_is_missed(model, tmp_path):
     result, pairs = run_dc(model, tmp_path, ideal_parameters(cmp_delay_fast=25e-9))
     assert result.returncode == 0, result.stdout + result.stderr
     assert [code for code, _ in pairs] == [0] * len(INPUTS)
+
+
+def test_leakage_onto_the_p_plate_lowers_the_codes(model, tmp_path):
+    # 20 nA raises top_p by about 1 mV over the ten trials, so late
+    # decisions drop bits that the ideal converter keeps
+    leak = {f"i_leak_p_{25 * level:03d}mv": 20e-9 for level in range(25)}
+    result, pairs = run_dc(model, tmp_path, ideal_parameters(**leak))
+    assert result.returncode == 0, result.stdout + result.stderr
+    ideal = [codes.ideal_code(value) for value in INPUTS]
+    found = [code for code, _ in pairs]
+    assert all(code <= expected for code, expected in zip(found, ideal))
+    assert found != ideal
 
 
 # ----------------------------------------------------------------------------
