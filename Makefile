@@ -9,7 +9,7 @@ CORNER ?= tt
 SPEED  ?= 1
 SIM_JOBS ?= 1
 
-.PHONY: all netlists logic flow pnr pnr-plot layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch density
+.PHONY: all netlists logic flow pnr pnr-plot layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch density sine-run
 
 all: netlists logic flow layout
 
@@ -123,10 +123,17 @@ mismatch: all
 # DNL, INL and missing codes of the model on a slow ramp at slow_cold
 density: all
 	mkdir -p build/density
-	signoff sim density/adc.toml model_density --corner slow_cold > build/density/model_density.log 2>&1 \
+	signoff sim records/adc.toml model_density --corner slow_cold > build/density/model_density.log 2>&1 \
 	    || (cat build/density/model_density.log; exit 1)
 	@grep -h "^model_density" build/density/model_density.log
-	@grep -h "at code\|^missing codes" build/signoff/adc-density.sim.model_density/spec/model_density/slow_cold/command.log
+	@grep -h "at code\|^missing codes" build/signoff/adc-records.sim.model_density/spec/model_density/slow_cold/command.log
+
+# the front end on a near-Nyquist sine at slow_cold against the model
+sine-run: all
+	mkdir -p build/sine
+	signoff sim records/adc.toml sine_sampling --corner slow_cold > build/sine/sine_sampling.log 2>&1 \
+	    || (cat build/sine/sine_sampling.log; exit 1)
+	@grep -h "^sine_sampling" build/sine/sine_sampling.log
 
 FORCE:
 
