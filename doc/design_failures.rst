@@ -196,3 +196,53 @@ its cause and the fix that is now in the sources.
    not converge at slow_cold, because the clamped cells and the tri-stated
    nodes with only a capacitor leave the matrix singular. The deck sets
    rshunt=1e12, which adds 1 Tohm from every node to ground.
+
+7 Model and logic bench
+-----------------------
+
+7.1 Comparator delay turned by the drawn offset
+   The model's delay run took the comparator_delay deck on the mismatch
+   seed of the offset run. At slow_cold the drawn offset of about 3.1 mV
+   exceeds the deck's 1 mV input, so the comparator decided the other way
+   and the delay was not that of a 1 mV decision. The delay is now taken
+   without mismatch, as in the delay row, and the offset comes from its
+   own two-state search.
+
+7.2 A kept trial bit inside the model's error bound
+   With the ideal-code check alone, a trial bit 1 that is never cleared
+   moves a code by less than the model's own error bound (about 4.9 LSB at
+   tt with the drawn offset), so the planted fault passed. The logic bench
+   therefore also checks dac_p, dac_n and cmp_en in every cycle against the
+   comparator's own decisions, and each code against those decisions,
+   which catches it (2945 failures in a run of the patched copy).
+
+7.3 Unknown enable taken as high
+   The model's en_logic took the else branch of a test on en when en was
+   unknown, so an undriven en started the converter 10 ns later. en_logic
+   is now unknown while en is, and the logic bench drives en low before it
+   releases rst_n.
+
+7.4 Full-scale codes that the model does not reproduce (open)
+   model_match finds a difference of 1 LSB at tt in fast mode (16 on the
+   transistors against 15 on the model at -0.97 V) and at fast_hot in both
+   modes (1007 against 1008 at +0.97 V). The model gives the ideal code in
+   each case. Each difference arises at the bit-4 trial, where the residue
+   is 0.5 LSB, so the transistors are off by at least 0.5 LSB there. The
+   open top switch's leakage is at most 2.8 nA at fast_hot (about 13 uV a
+   fast period) and is not the cause. The tt case is the first conversion of section 1.3,
+   whose cause the model does not carry. The model has no kickback,
+   top-switch resistance or input-dependent comparator delay, and the
+   cause of the fast_hot cases is not isolated. The row, at most 1 LSB, is
+   met.
+
+8 Physical flow of the logic
+----------------------------
+
+8.1 Router passes at the die edge
+   With the stock core margin of 17.5 um, the detailed router needed about
+   17 passes to clear one Metal3 spacing error beside the die edge. A
+   margin of 20 um routes in under 15 s with no violation.
+
+8.2 Global placement spinning on eight threads
+   With eight threads, global placement of the 113-cell block once ran for
+   130 CPU seconds. The flow runs on one thread.

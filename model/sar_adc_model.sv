@@ -240,17 +240,21 @@ module sar_adc_model #(
     assign clk_run = clk & en_latched;
 
     initial en_logic = 1'b0;
+    // An unknown en makes en_logic unknown, so that a bench that leaves en
+    // undriven sees it instead of a running converter.
     always @(en)
-        if (!en)
+        if (en === 1'b1)
+            en_logic <= #(EN_LOGIC_DELAY_NS) 1'b1;
+        else if (en === 1'b0)
             en_logic = 1'b0;
         else
-            en_logic <= #(EN_LOGIC_DELAY_NS) 1'b1;
+            en_logic = 1'bx;
 
     // A rise that en undoes before the delay is over must not leave
     // en_logic high.
     always @(posedge en_logic)
-        if (!en)
-            en_logic = 1'b0;
+        if (en !== 1'b1)
+            en_logic = en === 1'b0 ? 1'b0 : 1'bx;
 
     // ------------------------------------------------------------------------
     // Logic
