@@ -48,9 +48,14 @@ The table below lists every fault that was shown, in the order found.
      - high
      - NMOS of each gate bootstrapped to a constant gate drive, PMOS kept in
        parallel. Budget of 0.8 ns at mid-scale and 0.3 ns change.
-     - sampler_ron at every corner
+     - sampler_ron at every corner; the model tracks through the gate
+       resistance at eleven levels; make sine-run compares the front end
+       with the model on a near-Nyquist sine at slow_cold
      - Gate 105 to 142 ohm at slow_cold, change 36 ohm, time constant at
-       most 0.17 ns, signoff sim, schematic
+       most 0.17 ns, signoff sim, schematic. Sine run at slow_cold:
+       effective tracking time constant 1.389 ns on the transistors against 1.366 ns in the model, held values within 0.065 LSB (make sine-run, schematic); model SNDR 58.79 dB
+       at slow_cold (model_sndr, CI run). With a bootstrap capacitor ten
+       times too small the model's SNDR falls to 44.6 dB (planted fault)
    * - R3
      - Power-down held sample low, which opened the top switches. A
        full-scale conversion then drew about 1 pC from vcm at every entry,
@@ -81,9 +86,11 @@ The table below lists every fault that was shown, in the order found.
      - One enable path. en gates the clock and clears the logic at once,
        an interrupted conversion gives no valid, the clear is released
        through two flip-flops.
-     - adc_wake (en interrupts a sampling phase), logic bench (not built)
+     - adc_wake (en interrupts a sampling phase), logic_bench (en dropped
+       in each of the 12 cycles and as a pulse shorter than a period, both
+       modes)
      - adc_wake met at every corner in both modes (at most 1 LSB), CI run,
-       schematic; the logic bench is not built
+       schematic; logic_bench 0 failures (model in Icarus, CI run)
    * - R6
      - No block formed the N-side complement or passed the trial code, so
        both arrays took the same code and every code read 0 or 1023.
@@ -206,12 +213,14 @@ schematic with the extracted comparator unless the row says otherwise.
        could not show.
      - medium
      - The search from both latch states (F1), and every non-zero code
-       error at tt explained in Design failures. The code-density record of
-       the model is not built yet.
-     - comparator_hysteresis, adc_dc
+       error at tt explained in Design failures. The model carries the
+       threshold of each latch state, and a code-density record of the
+       model shows what eight points cannot.
+     - comparator_hysteresis, adc_dc, model_match, make density
      - Hysteresis as F1. The one code error left in fast mode at tt is
        traced to a carry about 0.3 LSB closer than ideal at code 15 to 16
-       (Design failures, section 1.3). The model is open
+       (Design failures, section 1.3). Code density of the model at
+       slow_cold: DNL +0.40 and -0.40 LSB, INL +0.35 and -0.28 LSB, no missing codes (make density)
    * - F4
      - top_min_v was judged at +-0.97 V only. At +-1.0 V the MSB trial
        takes the top plate to about -2 mV at tt and slow_cold.
@@ -226,20 +235,22 @@ schematic with the extracted comparator unless the row says otherwise.
        2 dB of margin on the 55 dB SNDR; fast_hot is worse and is not
        sampled by the locked row.
      - medium
-     - F1's fix recovers the hysteresis part. The model's SNDR at all three
-       corners is not built yet.
-     - model_sndr (not built)
-     - open
+     - F1's fix recovers the hysteresis part. The model's SNDR is recorded
+       at all three corners beside the locked row.
+     - model_sndr at slow_cold in CI, at tt and fast_hot by signoff sim
+     - Model SNDR 58.79 dB at slow_cold (CI run), 58.07 dB at tt and 57.41 dB at fast_hot (signoff sim), all in fast mode; fast_hot is the worst corner and keeps 2.4 dB of margin
    * - B1
      - After a wake the unreset code flip-flops read 1023 until the first
        valid, and the d_cosim view keeps the old code.
      - medium
      - The code register is cleared by rst_n AND en_logic in the RTL and
        both views.
-     - logic_wake (mismatches of code and valid)
+     - logic_wake (mismatches of code and valid), logic_bench
      - 0 mismatches at every corner and crossing. A fault that undoes the
        fix is not caught there, because the clamped flip-flops start at 0
-       in ngspice; it needs the logic bench, which is not built
+       in ngspice. logic_bench checks that code reads 0 from a wake until
+       the first valid; a copy of sar_logic whose code register is cleared
+       by rst_n alone gave 2101 failures (run by hand, not a planted fault)
    * - B2
      - A decoupling capacitor sized at slow_cold gives 44 mV of droop at
        fast_hot.
