@@ -27,6 +27,16 @@ VIEWS = {
     "flow_hold_slow":  "routed layout",
     "flow_hold_fast":  "routed layout",
 }
+# Rows of commands that no corner bears on, and where each one is judged
+PLACES = {
+    "logic_bench":     "no corner",
+    "logic_reset":     "no corner",
+    "flow_violations": "routed block",
+    "flow_setup_slow": "slow Liberty",
+    "flow_setup_fast": "fast Liberty",
+    "flow_hold_slow":  "slow Liberty",
+    "flow_hold_fast":  "fast Liberty",
+}
 COMPARATOR_ROWS = {"comparator_delay", "comparator_offset", "comparator_noise",
                    "comparator_hysteresis"}
 VERDICTS = {"pass": "met", "fail": "missed", "stretch": "met (stretch)"}
@@ -103,7 +113,7 @@ def table(run):
                 raise RunMissing(f"no verdict of row {name} in {report_path}")
             verdict = VERDICTS.get(items[name]["status"], items[name]["status"])
         lines.append((row.get("about", name), limit, f"{number(worst)} {unit}".strip() + span,
-                      where, view_of(name), verdict))
+                      PLACES.get(name, where), view_of(name), verdict))
     return lines
 
 
@@ -114,10 +124,18 @@ def write_rst(lines, run_name, handle):
     handle.write(".. list-table::\n   :header-rows: 1\n   :widths: 34 12 18 14 14 8\n\n")
     handle.write("   * - Row\n     - Limit\n     - Result\n     - Worst at\n     - View\n     - Status\n")
     for line in lines:
-        first, *rest = line
+        first, *rest = [cell.replace("|", "\\|") for cell in line]
         handle.write(f"   * - {first}\n")
         for cell in rest:
             handle.write(f"     - {cell}\n")
+
+
+def write_markdown(lines, run_name, handle):
+    handle.write(f"<!-- written by doc/results.py from {run_name} -->\n")
+    handle.write("| Row | Limit | Result | Worst at | View | Status |\n")
+    handle.write("| --- | --- | --- | --- | --- | --- |\n")
+    for line in lines:
+        handle.write("| " + " | ".join(cell.replace("|", "\\|") for cell in line) + " |\n")
 
 
 def main(arguments=None):
@@ -125,12 +143,17 @@ def main(arguments=None):
     parser.add_argument("run", help="run folder of signoff/adc.toml, e.g. build/signoff/adc")
     parser.add_argument("--name", required=True, help="the run, as the table names it")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "results_table.rst"))
+    parser.add_argument("--markdown", action="store_true",
+                        help="print the table in Markdown instead, for the README")
     options = parser.parse_args(arguments)
     try:
         lines = table(options.run)
     except RunMissing as problem:
         print(f"results: {problem}", file=sys.stderr)
         return 1
+    if options.markdown:
+        write_markdown(lines, options.name, sys.stdout)
+        return 0
     with open(options.out, "w") as handle:
         write_rst(lines, options.name, handle)
     return 0
