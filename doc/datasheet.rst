@@ -695,3 +695,7 @@ Each is printed by CI from signoff/pending.
        drawn comparator still decides within 1.05 ns at slow_cold, so the
        delay row does not fail. Only the layout-versus-schematic match
        shows the change.
+
+``signoff run --release`` on each configuration, run once after the CI run
+in its clone, ended SIGNOFF FAIL on these two items alone, so no release
+is cut.

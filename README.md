@@ -9,7 +9,10 @@ transmission gates, the top plates are reset to a 0.3 V common mode, and a
 Schinkel double-tail comparator with a PMOS input pair decides each bit. No
 block has a bias current, so nothing settles after power-down. In
 power-down the logic's supply is switched off and clamped, and its outputs
-are held at 0 by always-on AND cells.
+are held at 0 by always-on AND cells. A timed real-number SystemVerilog
+model with parameters from each corner's block runs serves the chip's
+simulations, and the SAR logic goes through the kit's stock OpenROAD flow.
+The datasheet is doc/datasheet.rst.
 
 ## 1 Block diagram
 
@@ -40,36 +43,69 @@ ring around it. doc/comparator_layout.png is written by layout/plot.py
 
 ## 2 Results
 
-Every figure below comes from the CI run of this revision (`.ci/run` on a
-clean clone, `signoff run` on signoff/adc.toml and signoff/comparator.toml).
-The comparator is simulated from its extracted layout (Magic, wiring
-capacitance) in every bench of both configurations, and every other block
-from its schematic. The whole converter runs its logic in Icarus through
-d_cosim, and logic_wake runs the synthesised logic on the kit's cells. The
-limits are the specification's, except the rows marked as the project's
-own. Both runs ended SIGNOFF OPEN, and CI passed.
+Every figure below comes from the CI run at fc4b6f7 (`.ci/run` on a clean
+clone with an empty HOME, `signoff run` on signoff/adc.toml and
+signoff/comparator.toml), which exited 0 in 1794 s (29.9 minutes) of wall
+time on 8 cores. The comparator is simulated from its extracted layout
+(Magic, wiring capacitance) in every transistor bench, and every other
+analog block from its schematic. The whole converter runs its logic in
+Icarus through d_cosim, and logic_wake runs the synthesised logic on the
+kit's cells. The model rows run the timed real-number model with
+parameters from transistor runs of the blocks at the same corner. The
+limits are the specification's, and rows whose text is not are the
+project's own. The table below is written by doc/results.py from the run's
+records (report.json and spec/values.csv); signoff labels every netlist it
+simulates as a schematic, and the View column names the netlists that were
+actually run.
 
-| Row | Limit | Result | Worst at | Comparator | Status |
+<!-- written by doc/results.py from the CI run at fc4b6f7 -->
+| Row | Limit | Result | Worst at | View | Status |
 | --- | --- | --- | --- | --- | --- |
-| Comparator delay at 1 mV, fast mode (comparator.toml) | at most 3 ns | 2.062 ns (1.190 to 2.062) | slow_cold | extracted | met |
-| Comparator delay at 1 mV, fast mode (adc.toml) | at most 3 ns | 2.062 ns (1.190 to 2.062) | slow_cold | extracted | met |
-| Comparator offset sigma, 30 seeded samples | at most 6 mV | 5.40 mV | tt | extracted | met |
-| Comparator noise, estimate from .noise over the integration window | at most 0.5 mV (stretch) | 0.400 mV (0.240 to 0.400) | fast_hot, fast mode | extracted | met |
-| DC codes, eight inputs, both modes | at most 2 LSB | 1 LSB (0 in slow mode) | tt, fast mode | extracted | met |
-| First four conversions after enable, every corner, both modes | at most 3 LSB | 1 LSB (0 to 1) | tt (fast), fast_hot | extracted | met |
-| Analog power, fast mode | at most 45 uW | 22.36 uW | tt | extracted | met |
-| Analog power, slow mode | at most 8 uW (stretch) | 3.20 uW | tt | extracted | met |
-| Power-down current, logic included, clock running | at most 1 uA | 0.468 uA (0.380 in slow mode) | fast_hot, fast mode | extracted | met |
-| Comparator hysteresis, both modes (own row) | at most 0.108 mV | 0 mV at every corner | | extracted | met |
-| Top-plate error after a full-scale reversal (own row) | at most 0.25 LSB | 5.9e-5 LSB | fast_hot | | met |
-| Sampler device voltage (own row) | at most 1.32 V | 1.411 V (1.159 to 1.411) | fast_hot | | open |
-| Sampler junction forward bias (own row) | at most 0.3 V | 0.230 V (0.191 to 0.230) | fast_hot | | met |
-| Top-plate floor at +-1.0 V, both modes (own row) | at least 0 mV | 7.65 mV (7.65 to 11.99) | tt, slow mode | extracted | met |
-| Code error after a wake from power-down (own row) | at most 3 LSB | 0 LSB, both modes | fast_hot | extracted | met |
-| vdd_logic within 10% before en_logic (own row) | at least 0 ns | 2.61 ns (2.61 to 3.17) | tt | | met |
-| vdd_logic droop (own row) | at most 30 mV | 22.1 mV (12.0 to 22.1) | fast_hot | | met |
-| Mismatches of the first conversion after a wake (own row) | 0 | 0 at every corner | | | met |
-| Model SNDR, model agreement, logic bench and reset, flow of the logic | see the specification | not built | | | open |
+| Comparator delay at 1 mV, fast mode, worst corner, extracted | at most 3 ns | 2.06 ns (1.19 to 2.06) | slow_cold speed=1 | extracted | met |
+| Comparator offset sigma, fixed-seed mismatch, extracted | at most 6 mV | 5.4 mV | tt, sigma of 30 samples | extracted | met |
+| Comparator input-referred noise, rms, estimate from .noise over the preamp integration window | at most 0.5 mV | 0.4 mV (0.24 to 0.4) | fast_hot speed=1 | extracted | met (stretch) |
+| Transistors at typical, both modes, 8 DC inputs across the range, worst code error | at most 2 LSB | 1 LSB (0 to 1) | tt speed=1 | schematic, comparator extracted | met |
+| Transistors at every corner, both modes, worst error of the first four conversions after enable | at most 3 LSB | 1 LSB (0 to 1) | tt speed=1 | schematic, comparator extracted | met |
+| Analog power including reference current, fast mode at 2 MS/s, schematic | at most 45 uW | 22.4 uW | tt speed=1 | schematic, comparator extracted | met |
+| Analog power including reference current, slow mode at 250 kS/s, schematic | at most 8 uW | 3.2 uW | tt speed=0 | schematic, comparator extracted | met (stretch) |
+| Power-down current of the whole IP, logic included, clock running, fast corner, 1.32 V, 85 C, schematic | at most 1 uA | 0.468 uA (0.38 to 0.468) | fast_hot speed=1 | schematic, comparator extracted | met |
+| Model SNDR, fast mode, near-Nyquist sine, slow corner, parameters from that corner's block runs | at least 55 dB | 58.8 dB | slow_cold speed=1 | model, parameters from transistor runs | met |
+| Largest code difference between the model and the transistors on the 8 DC inputs | at most 1 LSB | 1 LSB (0 to 1) | tt speed=1 | model and transistors | met |
+| Failed checks of the self-checking bench around the model | at most 0 | 0 | no corner | model and RTL in Icarus | met |
+| Outputs unknown after reset in the Icarus reset test | at most 0 | 0 | no corner | RTL in Icarus | met |
+| Violations of the routed SAR logic in the sg13g2_stdcell OpenROAD flow | at most 0 | 0 | routed block | routed layout | met |
+| Setup slack of the routed SAR logic at the slow corner with a 5% derate | at least 0 ns | 1.37 ns | slow Liberty | routed layout | met |
+| Setup slack of the routed SAR logic at the fast corner with a 5% derate | at least 0 ns | 2.2 ns | fast Liberty | routed layout | met |
+| Hold slack of the routed SAR logic at the slow corner with a 5% derate | at least 0 ns | 0.363 ns | slow Liberty | routed layout | met |
+| Hold slack of the routed SAR logic at the fast corner with a 5% derate | at least 0 ns | 0.124 ns | fast Liberty | routed layout | met |
+| Half the threshold shift between the two starting states of the decision latch, 0.1 LSB at the comparator (alpha 0.555) | at most 0.108 mV | 0 mV (0 to 0) | tt speed=0 | extracted | met |
+| Top-plate error after a -0.97 V to +0.97 V reversal, end of a fast-mode sampling phase | at most 0.25 LSB | 5.9e-05 LSB (2.9e-09 to 5.9e-05) | fast_hot | schematic, comparator extracted | met |
+| Largest \|vgs\|, \|vgd\| or \|vds\| of any sampler device over sample and hold cycles, 0 V and 1.0 V inputs | at most 1.32 V | 1.41 V (1.16 to 1.41) | fast_hot | schematic, comparator extracted | missed |
+| Largest forward bias of any sampler source or drain junction over sample and hold cycles | at most 0.3 V | 0.23 V (0.191 to 0.23) | fast_hot | schematic, comparator extracted | met |
+| Lowest top-plate voltage from the opening of the top switches through the MSB decision, +-1.0 V inputs | at least 0 mV | 7.65 mV (7.65 to 12) | tt speed=0 | schematic, comparator extracted | met |
+| Code error of the conversion after a wake from power-down, both modes | at most 3 LSB | 0 LSB (0 to 0) | fast_hot speed=0 | schematic, comparator extracted | met |
+| Time from vdd_logic within 10% of vdd to en_logic rising, after a wake | at least 0 ns | 2.61 ns (2.61 to 3.17) | tt speed=1 | schematic, comparator extracted | met |
+| Largest droop of vdd_logic below vdd from en_logic rising to the first valid | at most 30 mV | 22.1 mV (12 to 22.1) | fast_hot speed=1 | schematic, comparator extracted | met |
+| Bits of sample, cmp_en, dac_p, code and valid that differ from the expected first conversion after a wake | at most 0 | 0 (0 to 0) | tt speed=1 | schematic, comparator extracted | met |
+
+The comparator's own configuration (signoff/comparator.toml) passed DRC
+(the kit's KLayout deck, zero errors), LVS (Magic and Netgen, a match) and
+its delay row (2.062 ns at slow_cold, extracted). Both configurations ended
+SIGNOFF OPEN. adc.toml has one row open, the sampler's device voltage of
+1.411 V at fast_hot, which stays printed as unmet after three recorded
+attempts (best 1.384 V in a copy of the bench, Design failures, section
+5.4). comparator.toml has one planted fault open, latch_tail_clk, which is
+missed because the comparator with its latch tail on clk still decides
+within 1.05 ns; only the layout-versus-schematic match shows it. Both are
+in signoff/pending, which CI prints after the verdicts.
+
+Of the planted faults, every one in adc.toml was caught in the CI run:
+a shortened en_logic delay (logic_rail_margin), a trial bit that is never
+cleared (logic_bench) and a bootstrap capacitor ten times too small, which
+takes the model's SNDR at slow_cold below 55 dB (model_sndr; 44.6 dB in a
+run of the patched copy with `signoff sim`). The AABB input pair of the
+comparator is caught by the layout rule script. `signoff run --release`
+on each configuration gave the verdicts of section 2.3.
 
 The power-down row runs the logic as its d_cosim view, which draws no
 current. The clamped logic with its switch, as kit cells in logic_wake at
@@ -79,49 +115,98 @@ benches. Side by side, the two figures are 0.468 uA for the IP and
 0.082 uA for the clamped logic and its switch; their sum, 0.550 uA, counts
 the header twice and still meets the 1 uA limit.
 
-The comparator's offset sigma rose from 3.19 mV on its schematic (same
-bench, 30 samples, at the start of this revision) to 5.40 mV on its
-extraction. The row is met, but the architecture's budget of 3 mV is not,
-and the cause is not yet isolated. The single 1-LSB codes at tt are
-explained in Design failures, section 1.3. The sampler's device voltage stays open after three recorded attempts
-(best 1.384 V in a copy of the bench, Design failures, section 5.4). The
-open rows and the parts not yet built are listed in signoff/pending, which CI prints after the verdicts.
+The comparator's offset sigma is 5.40 mV on its extraction against
+3.19 mV on its schematic (same bench, 30 samples). The row is met, but the
+architecture's budget of 3 mV is not, and the cause is not isolated. The
+single 1-LSB codes at tt and the model's differences of 1 LSB at full scale
+are explained in Design failures, sections 1.3 and 7.4.
 
-CI took 1357 s (22.6 minutes) of wall time on 8 cores. A second run on a
-clean clone, after changes to documents and the wording of one pending
-row, took 1167 s, and a third, after two commits that share the post
-scripts' record reading and the layout cases' set-up without changing any
-output, took 1241 s. Both ended with the same verdicts. Each run of a bench
-is one ngspice thread. The table below gives each bench's time in the same
-CI run, summed over its runs (from the first and last files of each run's
-folder), and its longest run.
+### 2.1 Model
 
-| Bench | Runs | Time (s) | Longest run (s) |
+model_sndr converts a coherent sine of 509 cycles in 1024 samples at
+-0.5 dBFS in fast mode, with the comparator and array parameters on
+mismatch seed 1 and the model's noise. The locked row judges slow_cold, and
+the other two corners were run with `signoff sim signoff/adc.toml
+model_sndr --corner CORNER --at speed=1` on the same model.
+
+| Corner | SNDR (dB) | SFDR (dB) | Run |
 | --- | --- | --- | --- |
-| comparator_delay | 3 | 9 | 3 |
-| comparator_offset | 30 | 759 | 38 |
-| comparator_hysteresis | 6 | 144 | 29 |
-| comparator_noise | 6 | 29 | 7 |
-| top_settle | 3 | 9 | 4 |
-| sampler_stress | 3 | 217 | 73 |
-| top_floor | 6 | 197 | 35 |
-| logic_wake | 3 | 876 | 295 |
-| adc_dc | 2 | 1156 | 589 |
-| adc_wake | 6 | 2751 | 503 |
-| adc_power | 2 | 610 | 309 |
-| adc_powerdown | 2 | 566 | 372 |
+| slow_cold | 58.79 | 76.25 | CI run |
+| tt | 58.07 | 76.82 | signoff sim |
+| fast_hot | 57.41 | 75.82 | signoff sim |
 
-The comparator's own configuration passed DRC (the kit's KLayout deck,
-zero errors), LVS (Magic and Netgen, a match) and its delay row, each in
-under 10 s.
-The layout's rule script (layout/rules.py, in `make check`) gave no LU.b
-violation (worst distance from N+ to a substrate tie 11.4 um), no
-wide-metal spacing violation, and a centroid offset of 0 um between the
-four inp and the four inn fingers. Of the planted faults, the AABB input
-pair is caught by the rule script and a shortened en_logic delay by the
-logic_wake margin row. The latch tail driven from clk instead of clk_d is
-missed, because the comparator still decides within 1.05 ns, and it stays
-listed in signoff/pending.
+fast_hot is the worst corner and keeps 2.4 dB of margin on the 55 dB of
+the specification. model_match compares the eight adc_dc inputs on the
+transistors and on the model (no mismatch and no noise in either) at every
+corner in both modes. The largest code differences in the CI run are given
+below, with the ngspice time of each run's converter deck.
+
+| Corner | Fast mode (LSB) | Slow mode (LSB) | adc_dc run, fast and slow (s) |
+| --- | --- | --- | --- |
+| tt | 1 | 0 | 366, 413 |
+| slow_cold | 0 | 0 | 401, 440 |
+| fast_hot | 1 | 1 | 375, 393 |
+
+`make density` (configuration records/adc.toml, outside CI) runs the model
+at slow_cold in fast mode on a ramp from 4 LSB below to 4 LSB above full
+scale with 20 steps a code. It gave a DNL of +0.40 and -0.40 LSB, an INL
+of +0.35 and -0.28 LSB and no missing codes. `make sine-run` (same
+configuration) runs both samplers, both arrays, the top switch and
+phase_gen on a near-Nyquist sine (441 cycles in 1024 samples at 2 MS/s,
+0.944 V peak, 20 samples) at slow_cold on the transistors (schematic) and
+compares their held values with the model's. The effective tracking time
+constant is 1.389 ns on the transistors and 1.366 ns in the model, and the
+held values differ by at most 0.065 LSB from the second sample on. Both
+records were made on the sources of the CI run.
+
+### 2.2 Logic
+
+logic_bench ran 1997 conversions in the CI run's configuration with 240
+drops of en or rst_n, including en dropped in each of the twelve cycles
+and as pulses shorter than a period, with no failure and no unknown
+output after reset. The stock OpenROAD flow of sar_logic (flow/logic_flow.tcl,
+ORFS, slow and fast Liberty, 5% derate) took 49 s and routed 172 cells
+without fill in a die of 116.8 um by 116.8 um with no violation.
+
+### 2.3 Release
+
+`signoff run --release` was run once on each configuration, in the CI
+run's clone after CI. Both ended SIGNOFF FAIL, because a release admits no
+open item. signoff/adc.toml met 23 of 24 rows and caught its 3 planted
+faults, and failed on sampler_device_v (1.411 V at fast_hot), whose locked
+row carries no out_of_reach record. signoff/comparator.toml passed DRC,
+LVS, PEX and its delay row, and failed on the missed fault latch_tail_clk.
+No release is cut.
+
+### 2.4 Run times
+
+Each run of a bench is one ngspice thread. The run folders of this CI run
+lost their file times before they were read, so the table below gives the
+times that the command benches print themselves; the plain decks' times
+are those of the previous revision's first CI run (09f9b7c), whose
+analog blocks and decks are the same.
+
+| Bench | Runs | Time (s) | Longest run (s) | Source |
+| --- | --- | --- | --- | --- |
+| model_match, ngspice only | 6 | 2842 | 522 | CI run at fc4b6f7 |
+| model_sndr, ngspice only | 1 | 77 | 77 | CI run at fc4b6f7 |
+| logic_bench, ngspice only | 1 | 72 | 72 | CI run at fc4b6f7 |
+| logic_flow | 1 | 49 | 49 | CI run at fc4b6f7 |
+| comparator_delay | 3 | 9 | 3 | CI run at 09f9b7c |
+| comparator_offset | 30 | 759 | 38 | CI run at 09f9b7c |
+| comparator_hysteresis | 6 | 144 | 29 | CI run at 09f9b7c |
+| comparator_noise | 6 | 29 | 7 | CI run at 09f9b7c |
+| top_settle | 3 | 9 | 4 | CI run at 09f9b7c |
+| sampler_stress | 3 | 217 | 73 | CI run at 09f9b7c |
+| top_floor | 6 | 197 | 35 | CI run at 09f9b7c |
+| logic_wake | 3 | 876 | 295 | CI run at 09f9b7c |
+| adc_dc | 2 | 1156 | 589 | CI run at 09f9b7c |
+| adc_wake | 6 | 2751 | 503 | CI run at 09f9b7c |
+| adc_power | 2 | 610 | 309 | CI run at 09f9b7c |
+| adc_powerdown | 2 | 566 | 372 | CI run at 09f9b7c |
+
+The planted faults of adc.toml took 482 s of wall time in the CI run and
+its rows 1246 s.
 
 ## 3 Crossings
 
@@ -231,12 +316,14 @@ in the Design review, section 3.
 
 ## 6 Use
 
-The project needs `signoff`, the tool that signs it off, with ngspice 45 and
-its Icarus shim for d_cosim, Icarus Verilog, Yosys with read_slang, tclsh,
-Magic, Netgen, KLayout with its Python module, pytest and the IHP SG13G2 kit
-under PDK_ROOT. The last line of each `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
-the list in signoff/pending, which CI prints.
+The project needs `signoff`, the tool that signs it off, with ngspice 45
+and its Icarus shim for d_cosim, Icarus Verilog, Yosys with read_slang,
+tclsh, Magic, Netgen, KLayout with its Python module, OpenROAD with the
+OpenROAD flow scripts for the kit under FLOW_HOME, Python with pytest and
+NumPy, and the IHP SG13G2 kit under PDK_ROOT. The last line of each
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failing item is on the list in signoff/pending,
+which CI prints.
 
 One conversion run at typical (adc_dc, eight DC inputs, fast mode):
 
@@ -248,12 +335,16 @@ signoff/adc.toml and signoff/comparator.toml, as CI runs them:
     make check
 
 `make sim BENCH=comparator_delay CORNER=slow_cold SPEED=1` runs one bench at
-one corner while designing. `make crossings` and `make mismatch` run the
-tables of sections 3 and 4, outside CI.
+one corner while designing. `make crossings`, `make mismatch`, `make
+density` and `make sine-run` run the records of sections 2.1, 3 and 4
+outside CI, `make pnr` runs the logic's physical flow alone, and `python3
+doc/plots.py build/signoff/adc` and `python3 doc/results.py build/signoff/adc
+--name RUN` redraw the datasheet's figures and results table from a
+sign-off run (the plots need matplotlib).
 
 ## 7 Sources
 
-The table below gives the folders.
+The table below gives the folders. doc/datasheet.rst is the IP's datasheet.
 
 | Folder | Contents |
 | --- | --- |
@@ -261,10 +352,11 @@ The table below gives the folders.
 | netlist/cdac.sp | generated by netlist/cdac.tcl (1024 unit capacitors a side) |
 | layout/ | comparator.tcl (Magic), rules.py (LU.b, wide-metal spacing and input-pair centroids, KLayout Python), plot.py |
 | rtl/ | sar_logic.sv and its d_cosim wrapper |
-| flow/ | synth.tcl, Yosys onto sg13g2_stdcell, writing the logic's SPICE netlist |
-| bench/ | ngspice decks, one a bench |
-| measure/ | code and sequence extraction in Python, used by the post scripts |
-| tests/ | pytest tests of measure/ and layout/rules.py, the generator of the rule cases (make_layout_cases.py, writing into tests/cases/layout/), and the planted faults in tests/faults/ |
+| model/ | sar_adc_model.sv (timed real-number model), params.tcl (the block runs that give its parameters), the model_sndr, model_match and sine_sampling scripts and their testbenches |
+| flow/ | synth.tcl (Yosys onto sg13g2_stdcell for the transistor benches), logic_flow.tcl with its ORFS configuration and SDC (place and route and timing) |
+| bench/ | ngspice decks, one a bench, and the logic and density testbenches with their script |
+| measure/ | code, sequence, SNDR and code-density measurements in Python |
+| tests/ | pytest tests of measure/, the model and layout/rules.py, the generator of the rule cases (make_layout_cases.py, writing into tests/cases/layout/), and the planted faults in tests/faults/ |
 | signoff/ | adc.toml, comparator.toml, the locked limits and the pending list |
-| crossings/, mismatch/ | configurations of the runs outside CI |
-| doc/ | design review, design failures and the picture of the layout |
+| crossings/, mismatch/, records/ | configurations of the runs outside CI |
+| doc/ | datasheet, design review, design failures, the figures, plots.py and results.py, and results_table.rst (written by results.py) |
