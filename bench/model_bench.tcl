@@ -5,27 +5,7 @@
 # Usage: tclsh bench/model_bench.tcl TESTBENCH CORNER [--figure NAME]... [+ARG]...
 
 set root [pwd]
-
-proc fail {message} {
-    puts stderr "model_bench: $message"
-    exit 1
-}
-
-proc env_value {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; run this from a command bench of signoff"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} handle]} {
-        fail "cannot read $path"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join $root model spice.tcl]
 
 # ----------------------------------------------------------------------------
 # Options
@@ -99,13 +79,8 @@ if {$failed || ![file isfile $params]} {
 # ----------------------------------------------------------------------------
 # Icarus
 # ----------------------------------------------------------------------------
-set vvp [file join $run_dir $testbench.vvp]
+set vvp [compile_model $source]
 set log [file join $run_dir $testbench.log]
-if {[catch {exec iverilog -g2012 -o $vvp $source \
-        [file join $root model sar_adc_model.sv] \
-        [file join $root rtl sar_logic.sv] 2>@1} message]} {
-    fail "the testbench did not compile: $message"
-}
 
 # The noise seed is fixed unless signoff draws a sample.
 set seed 1

@@ -14,10 +14,7 @@ set speed   [expr {round([env_value SIGNOFF_SPEED])}]
 # ----------------------------------------------------------------------------
 # No mismatch on either side: a drawn sample of one deck is not the same
 # draw in another, so the converter and the blocks could not share one.
-set params [file join $run_dir model.params]
-if {[catch {exec tclsh [file join $root model params.tcl] $params --nominal >@ stdout 2>@ stderr}]} {
-    fail "the block runs for the model parameters failed"
-}
+set params [corner_params --nominal]
 
 # ----------------------------------------------------------------------------
 # Transistor run of adc_dc
@@ -79,15 +76,9 @@ for {set index 1} {$index <= 8} {incr index} {
 set dc_file [file join $run_dir dc_inputs.txt]
 write_text $dc_file "[join $dc_lines \n]\n"
 
-set vvp   [file join $run_dir model_tb.vvp]
 set codes [file join $run_dir model_codes.txt]
 file delete -force $codes
-if {[catch {exec iverilog -g2012 -o $vvp \
-        [file join $root model model_tb.sv] \
-        [file join $root model sar_adc_model.sv] \
-        [file join $root rtl sar_logic.sv] >@ stdout 2>@ stderr}]} {
-    fail "the model did not compile"
-}
+set vvp [compile_model [file join $root model model_tb.sv]]
 # The transient of the transistors has no noise, so neither has the model.
 if {[catch {exec vvp -n $vvp +model_params=$params +model_noiseless +speed=$speed +codes=$codes +dc=$dc_file \
         >@ stdout 2>@ stderr}]} {

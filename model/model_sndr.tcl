@@ -16,10 +16,7 @@ set speed   [expr {round([env_value SIGNOFF_SPEED])}]
 # ----------------------------------------------------------------------------
 # Parameters of the corner
 # ----------------------------------------------------------------------------
-set params [file join $run_dir model.params]
-if {[catch {exec tclsh [file join $root model params.tcl] $params >@ stdout 2>@ stderr}]} {
-    fail "the block runs for the model parameters failed"
-}
+set params [corner_params]
 
 # ----------------------------------------------------------------------------
 # Model run
@@ -27,16 +24,10 @@ if {[catch {exec tclsh [file join $root model params.tcl] $params >@ stdout 2>@ 
 # The amplitude is the differential peak against the full scale of +-vref.
 set vref [env_value SIGNOFF_VREF]
 set amplitude [expr {$vref * pow(10.0, $level_dbfs / 20.0)}]
-set vvp   [file join $run_dir model_tb.vvp]
 set codes [file join $run_dir sine_codes.txt]
 file delete -force $codes
 
-if {[catch {exec iverilog -g2012 -o $vvp \
-        [file join $root model model_tb.sv] \
-        [file join $root model sar_adc_model.sv] \
-        [file join $root rtl sar_logic.sv] >@ stdout 2>@ stderr}]} {
-    fail "the model did not compile"
-}
+set vvp [compile_model [file join $root model model_tb.sv]]
 if {[catch {exec vvp -n $vvp +model_params=$params +speed=$speed +codes=$codes \
         +sine +samples=$samples +cycles=$cycles +amplitude=$amplitude >@ stdout 2>@ stderr}]} {
     fail "the model run failed"

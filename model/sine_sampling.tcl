@@ -49,19 +49,10 @@ set deck [write_deck sine_sampling "sine_sampling: front end of the converter" \
     [corner_header 0 1] [bench_body sine_sampling ""]]
 set transistors [held_values [run_deck sine_sampling] "transistor run"]
 
-set params [file join $run_dir model.params]
-if {[catch {exec tclsh [file join $root model params.tcl] $params >@ stdout 2>@ stderr}]} {
-    fail "the block runs for the model parameters failed"
-}
-set vvp [file join $run_dir sampling_tb.vvp]
+set params [corner_params]
 set out [file join $run_dir model_samples.txt]
 file delete -force $out
-if {[catch {exec iverilog -g2012 -o $vvp \
-        [file join $root model sampling_tb.sv] \
-        [file join $root model sar_adc_model.sv] \
-        [file join $root rtl sar_logic.sv] >@ stdout 2>@ stderr}]} {
-    fail "the model did not compile"
-}
+set vvp [compile_model [file join $root model sampling_tb.sv]]
 if {[catch {exec vvp -n $vvp +model_params=$params +out=$out >@ stdout 2>@ stderr}]} {
     fail "the model run failed"
 }

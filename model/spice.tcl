@@ -121,6 +121,29 @@ proc run_deck {name} {
     return $text
 }
 
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+# The corner's parameter file, written by the block runs into the run folder
+proc corner_params {args} {
+    set params [file join $::run_dir model.params]
+    if {[catch {exec tclsh [file join $::root model params.tcl] $params {*}$args >@ stdout 2>@ stderr}]} {
+        fail "the block runs for the model parameters failed"
+    }
+    return $params
+}
+
+# A testbench compiled with the model and the logic inside it
+proc compile_model {testbench} {
+    set vvp [file join $::run_dir [file rootname [file tail $testbench]].vvp]
+    if {[catch {exec iverilog -g2012 -o $vvp $testbench \
+            [file join $::root model sar_adc_model.sv] \
+            [file join $::root rtl sar_logic.sv] >@ stdout 2>@ stderr}]} {
+        fail "[file tail $testbench] did not compile with the model"
+    }
+    return $vvp
+}
+
 # One printed figure, exactly once, as a finite number.
 proc figure {log name} {
     set found [regexp -all -inline -line "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$" $log]
