@@ -8,16 +8,15 @@ bin."""
 
 import argparse
 import math
+import os
 import sys
 
 import numpy
 
-BITS = 10
-FULL_CODE = (1 << BITS) - 1
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-
-class RecordError(Exception):
-    """The code record is missing, cut short or not in the expected form."""
+from measure.codes import BITS, FULL_CODE, RecordError  # noqa: E402
 
 
 # ----------------------------------------------------------------------------
