@@ -188,6 +188,9 @@ has no periodic noise analysis.
 
 .. include:: results_table.rst
 
+The table above is written by doc/results.py, and the figures of sections
+4.2 and 8 by doc/plots.py, both from the records of the CI run.
+
 The sampler's device voltage misses its own row at fast_hot, and is
 printed as unmet after three recorded attempts (Design failures,
 section 5.4). Every other row is met.
