@@ -50,17 +50,21 @@ pnr-plot:
 	$(LAYOUT_PYTHON) layout/plot.py $(PNR_GDS) build/pnr/sar_logic.png --width 700
 
 # ----------------------------------------------------------------------------
-# Comparator layout
+# Layout
 # ----------------------------------------------------------------------------
+# Each drawn cell is written in a folder of its own, because the device
+# cells that its script generates are saved beside it. Magic takes about a
+# second a cell, so every cell is redrawn on each call.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := comparator
 
-layout: build/layout/comparator.gds
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
-build/layout/comparator.gds: layout/comparator.tcl
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl > magic.log 2>&1 < /dev/null
-	test -s $@
+build/layout/%.gds: layout/%.tcl layout/draw.tcl FORCE
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null
+	cp build/layout/$*/$*.gds $@
 
 # LU.b, the wide-metal spacing and the input-pair centroids of the drawn
 # comparator, with the Python that carries the klayout module

@@ -10,21 +10,11 @@ set out_dir   [pwd]
 # ----------------------------------------------------------------------------
 # Rules and pitches (um)
 # ----------------------------------------------------------------------------
-set grid          0.005
 set device_gap    0.8     ;# diffusion to diffusion within a row
-set contact_reach 0.15    ;# contact centre to diffusion edge
-set track_pitch   0.5     ;# metal3 tracks
-set track_space   0.3     ;# end to end on one track
-set track_min     0.8     ;# keeps metal3 above its minimum area
 set riser_pitch   0.5     ;# metal4 columns
-set half_via      0.1
-set via_cap       0.15    ;# via centre to wire end
 set gate_via_rise 0.25    ;# gate pad centre to its via1
 set subchannel_gap 0.8    ;# gate tracks to contact tracks in one channel
 set row_clearance 0.6     ;# last track to a row, either side
-set tie_height    0.3
-set tie_metal     0.26
-set tie_contact   0.16
 set well_margin   0.3
 set ring_margin   1.0
 set tie_offset    1.0     ;# tie stubs beyond the outermost diffusion
@@ -97,79 +87,11 @@ set first_pmos_row 2
 set ports {clk inp inn speed outp outn vdd vss}
 
 # ----------------------------------------------------------------------------
-# Drawing helpers
+# Shared procedures
 # ----------------------------------------------------------------------------
-proc snap {value} {
-    global grid
-    return [format %.3f [expr {round($value / $grid) * $grid}]]
-}
-
-proc draw {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc draw_via {layer x y} {
-    global half_via
-    draw $layer [expr {$x - $half_via}] [expr {$y - $half_via}] \
-        [expr {$x + $half_via}] [expr {$y + $half_via}]
-}
-
-# vertical wire of one metal between two heights, capped past both ends
-proc draw_column {layer x y1 y2} {
-    global half_via via_cap
-    set low  [expr {min($y1, $y2) - $via_cap}]
-    set high [expr {max($y1, $y2) + $via_cap}]
-    draw $layer [expr {$x - $half_via}] $low [expr {$x + $half_via}] $high
-}
-
-# ----------------------------------------------------------------------------
-# Device generation
-# ----------------------------------------------------------------------------
-# One generated cell per size. Its label positions give the contact and gate
-# centres, read back from the saved cell.
+source [file join [file dirname [info script]] draw.tcl]
 load $cell_name
 box 0 0 0 0
-
-array set device_cell {}
-proc device_cell {type w l} {
-    global device_cell out_dir cell_name grid contact_reach
-    set key $type/$w/$l
-    if {[info exists device_cell($key)]} {
-        return $device_cell($key)
-    }
-    box 0 0 0 0
-    # Gate vias are drawn here instead, above the pad, because the
-    # generator's own via sits too close to the contact vias of short devices.
-    magic::gencell sg13g2::sg13_lv_$type probe w $w l $l nf 1 m 1 \
-        topc 1 botc 0 viagate 0 guard 0
-    set def [instance list celldef probe]
-    select cell probe
-    delete
-    load $def
-    save $out_dir/$def
-    load $cell_name
-
-    set handle [open $out_dir/$def.mag]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) -?\d+ -?\d+ \d+ (\S+)$} \
-                $line -> x y name]} {
-            set position($name) [list [expr {$x * $grid}] [expr {$y * $grid}]]
-        }
-    }
-    set info [dict create def $def \
-        left_x  [lindex $position(D) 0] \
-        right_x [lindex $position(S) 0] \
-        contact_y [lindex $position(D) 1] \
-        gate_y  [lindex $position(G) 1] \
-        height  [expr {max($w, 0.3)}]]
-    dict set info half_width [expr {max(-[dict get $info left_x], \
-        [dict get $info right_x]) + $contact_reach}]
-    set device_cell($key) $info
-    return $info
-}
 
 array set device {}
 foreach {name type w l left gate right} $devices {
@@ -502,9 +424,7 @@ foreach name [lsort [array names device]] {
         + [dict get $info height] / 2.0}]
     dict set device($name) origin_y $origin_y
     set x [dict get $info x]
-    box [snap $x]um [snap $origin_y]um [snap $x]um [snap $origin_y]um
-    getcell [dict get $info def] child 0 0
-    identify $name
+    place_device $info $name $x $origin_y
 }
 
 # ----------------------------------------------------------------------------
@@ -585,24 +505,6 @@ foreach net [array names riser] {
 # ----------------------------------------------------------------------------
 # Wells and ties
 # ----------------------------------------------------------------------------
-proc draw_tie {diffusion contact x1 x2 y} {
-    global tie_height tie_metal tie_contact
-    draw $diffusion $x1 [expr {$y - $tie_height / 2.0}] $x2 [expr {$y + $tie_height / 2.0}]
-    draw metal1 [expr {$x1 + 0.02}] [expr {$y - $tie_metal / 2.0}] \
-        [expr {$x2 - 0.02}] [expr {$y + $tie_metal / 2.0}]
-    draw $contact [expr {$x1 + 0.07}] [expr {$y - $tie_contact / 2.0}] \
-        [expr {$x2 - 0.07}] [expr {$y + $tie_contact / 2.0}]
-}
-
-proc draw_tie_column {diffusion contact x y1 y2} {
-    global tie_height tie_metal tie_contact
-    draw $diffusion [expr {$x - $tie_height / 2.0}] $y1 [expr {$x + $tie_height / 2.0}] $y2
-    draw metal1 [expr {$x - $tie_metal / 2.0}] [expr {$y1 + 0.02}] \
-        [expr {$x + $tie_metal / 2.0}] [expr {$y2 - 0.02}]
-    draw $contact [expr {$x - $tie_contact / 2.0}] [expr {$y1 + 0.07}] \
-        [expr {$x + $tie_contact / 2.0}] [expr {$y2 - 0.07}]
-}
-
 set well_left  [expr {$tie_left - $well_margin - $tie_height}]
 set well_right [expr {$tie_right + $well_margin + $tie_height}]
 draw nwell $well_left [expr {$well_bottom_tie - $tie_height / 2.0 - $well_margin}] \
