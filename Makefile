@@ -2,16 +2,31 @@
 # Makefile   build, tests and sign-off of the 10-bit SAR ADC
 # ============================================================================
 
-PYTHON ?= python3
 CONFIG := signoff/adc.toml
 BENCH  ?= adc_dc
 CORNER ?= tt
 SPEED  ?= 1
 SIM_JOBS ?= 1
 
-.PHONY: all netlists logic flow pnr pnr-plot layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch density sine-run
+.PHONY: all venv netlists logic flow pnr pnr-plot layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch density sine-run
 
-all: netlists logic flow layout
+all: venv netlists logic flow layout
+
+# ----------------------------------------------------------------------------
+# Python
+# ----------------------------------------------------------------------------
+# NumPy and pytest live in a virtual environment of the project's own, since
+# a distribution's python3 refuses pip (PEP 668). Its bin folder leads PATH
+# for every recipe, so the benches' python3 is this one too.
+VENV   := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+venv: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
 # ----------------------------------------------------------------------------
 # Generated netlists
@@ -80,7 +95,7 @@ layout-rules: build/layout/comparator.gds
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test:
+test: venv
 	$(PYTHON) -m pytest -p no:cacheprovider -rxX -q tests
 
 conversion: all

@@ -196,11 +196,19 @@ let logic_ns  = 1e9*(logic_up - en_rise)
 meas tran rail_low min v(vdd_logic) from=$&logic_up
 let droop_mv = 1e3*($&full - rail_low)
 
+* inrush through the header until en_logic rises
+meas tran wake_peak min i(VSW) from=$&up_from to=$&logic_up
+meas tran wake_charge integ i(VSW) from=$&up_from to=$&logic_up
+let wake_peak_ma = 1e3*abs(wake_peak)
+let wake_charge_pc = 1e12*abs(wake_charge)
+
 echo "rail_ns = $&rail_ns"
 echo "logic_ns = $&logic_ns"
 echo "margin_ns = $&margin_ns"
 echo "droop_mv = $&droop_mv"
 echo "pd_logic_ua = $&pd_logic_ua"
+echo "wake_peak_ma = $&wake_peak_ma"
+echo "wake_charge_pc = $&wake_charge_pc"
 
 set wr_singlescale
 set wr_vecnames

@@ -190,10 +190,12 @@ end
 save $drains $gates $sources $bulks
 run
 
-* Worst of |vgs|, |vgd| and |vds| over every device, and the largest
-* forward bias of any source or drain junction, from en onwards
+* Worst of |vgs|, |vgd| and |vds| over every device, worst of |vgb|, |vdb|
+* and |vsb|, which the kit's safe operating area also bounds, and the
+* largest forward bias of any source or drain junction, from en onwards
 let judge = time ge tjudge
 let device_v = 0
+let bulk_v = 0
 let junction_forward_v = -1
 let k = 1
 while k <= $#drains
@@ -214,6 +216,17 @@ while k <= $#drains
     set device_worst = "$drains[$&k] $gates[$&k] $sources[$&k]"
   end
 
+  let vgb_abs = abs(vg - vb)
+  let vdb_abs = abs(vd - vb)
+  let vsb_abs = abs(vs - vb)
+  let bulk = vgb_abs*(vgb_abs ge vdb_abs) + vdb_abs*(vgb_abs lt vdb_abs)
+  let bulk = bulk*(bulk ge vsb_abs) + vsb_abs*(bulk lt vsb_abs)
+  let peak = vecmax(judge*bulk)
+  if peak > bulk_v
+    let bulk_v = peak
+    set bulk_worst = "$drains[$&k] $gates[$&k] $sources[$&k] $bulks[$&k]"
+  end
+
   let drain_bias = sign*(vb - vd)
   let source_bias = sign*(vb - vs)
   let forward = drain_bias*(drain_bias ge source_bias) + source_bias*(drain_bias lt source_bias)
@@ -230,7 +243,9 @@ let boot_max_v = vecmax(judge*v(xsmpp.boot))
 
 echo "worst device (d g s): $device_worst"
 echo "worst junction (d s b): $junction_worst"
+echo "worst bulk voltage (d g s b): $bulk_worst"
 echo "device_v = $&device_v"
+echo "bulk_v = $&bulk_v"
 echo "junction_forward_v = $&junction_forward_v"
 echo "cap_bot_min_v = $&cap_bot_min_v"
 echo "boot_max_v = $&boot_max_v"
