@@ -193,3 +193,16 @@ proc wire_channel {base terminals {spans {}}} {
     }
     return $tracks
 }
+
+# ----------------------------------------------------------------------------
+# Tie ring
+# ----------------------------------------------------------------------------
+# four tie strips whose centre lines run along the given rectangle
+proc draw_tie_ring {diffusion contact left bottom right top} {
+    global tie_height
+    set half_tie [expr {$tie_height / 2.0}]
+    draw_tie $diffusion $contact [expr {$left - $half_tie}] [expr {$right + $half_tie}] $bottom
+    draw_tie $diffusion $contact [expr {$left - $half_tie}] [expr {$right + $half_tie}] $top
+    draw_tie_column $diffusion $contact $left [expr {$bottom - $half_tie}] [expr {$top + $half_tie}]
+    draw_tie_column $diffusion $contact $right [expr {$bottom - $half_tie}] [expr {$top + $half_tie}]
+}

@@ -16,8 +16,4 @@ XMTP top_p smp_top vcm vss sg13_lv_nmos w=3u l=0.13u ng=1
 XMTN top_n smp_top vcm vss sg13_lv_nmos w=3u l=0.13u ng=1
 + as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* ----------------------------------------------------------------------------
-* Wiring estimate
-* ----------------------------------------------------------------------------
-CWVCM vcm vss 5f
 .ends top_switch
