@@ -81,16 +81,23 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl FORCE
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null
 	cp build/layout/$*/$*.gds $@
 
-# LU.b, the wide-metal spacing and the input-pair centroids of the drawn
-# comparator, with the Python that carries the klayout module
+# LU.b and the wide-metal spacing of every drawn cell, and the input-pair
+# centroids of the comparator, with the Python that carries the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-# the committed picture of the layout, remade by hand after a change
-plot: build/layout/comparator.gds
-	$(LAYOUT_PYTHON) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png --width 500
+layout-rules: layout
+	status=0; \
+	for cell in $(LAYOUT_CELLS); do \
+	    pair=; [ $$cell = comparator ] && pair="--plus inp --minus inn"; \
+	    $(LAYOUT_PYTHON) layout/rules.py build/layout/$$cell.gds --cell $$cell $$pair || status=1; \
+	done; \
+	exit $$status
 
-layout-rules: build/layout/comparator.gds
-	$(LAYOUT_PYTHON) layout/rules.py build/layout/comparator.gds --cell comparator
+# the committed pictures of the layouts, remade by hand after a change
+plot: layout
+	for cell in $(LAYOUT_CELLS); do \
+	    $(LAYOUT_PYTHON) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png --width 500 || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

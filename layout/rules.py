@@ -4,12 +4,14 @@
 # ============================================================================
 """Measure LU.b, the wide-metal spacing rules and the input-pair centroids.
 
-Usage: rules.py LAYOUT.gds [--cell NAME] [--plus inp] [--minus inn]
+Usage: rules.py LAYOUT.gds [--cell NAME] [--plus inp --minus inn]
                 [--max-offset 0.1]
 
-Exit status 0 only when every rule holds and the centroid offset is within
-the limit. A missing or unreadable layout, a missing cell, no gate on either
-input net or an unparsed measurement exits with status 1.
+The centroids are measured only for a cell with an input pair, named by
+--plus and --minus. Exit status 0 only when every rule holds and the
+centroid offset is within the limit. A missing or unreadable layout, a
+missing cell, no gate on either input net or an unparsed measurement exits
+with status 1.
 """
 
 import argparse
@@ -291,17 +293,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("layout")
     parser.add_argument("--cell")
-    parser.add_argument("--plus", default="inp")
-    parser.add_argument("--minus", default="inn")
+    parser.add_argument("--plus")
+    parser.add_argument("--minus")
     parser.add_argument("--max-offset", type=float, default=0.1)
     args = parser.parse_args(argv)
+    if (args.plus is None) != (args.minus is None):
+        parser.error("--plus and --minus go together")
 
     try:
         layout, top = read_layout(args.layout, args.cell)
         figures = {}
         figures.update(latchup(layout, top))
         figures.update(wide_spacing(layout, top))
-        figures.update(centroids(layout, top, args.plus, args.minus))
+        if args.plus is not None:
+            figures.update(centroids(layout, top, args.plus, args.minus))
     except LayoutError as error:
         print(f"Error: {error}")
         print("RULES FAIL")
@@ -316,7 +321,7 @@ def main(argv=None):
 
     failures = [key for key, value in figures.items()
                 if key.endswith("_violations") and value != 0]
-    if figures["centroid_offset_um"] > args.max_offset:
+    if figures.get("centroid_offset_um", 0.0) > args.max_offset:
         failures.append("centroid_offset_um")
     if figures["lu_b_worst_um"] > LU_B_DISTANCE:
         failures.append("lu_b_worst_um")

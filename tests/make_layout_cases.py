@@ -33,11 +33,11 @@ PITCH = 2.0
 
 
 class Case:
-    def __init__(self, name):
+    def __init__(self, name, cell="comparator"):
         self.name = name
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("comparator")
+        self.top = self.layout.create_cell(cell)
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*layer)
@@ -159,8 +159,20 @@ def one_sided():
     return clean("no_inn_gate", "AAAA/AAAA")
 
 
+def switch_pair(name, distance):
+    """Two NMOS side by side with no input pair, as in the top switch, and
+    a substrate tie the given distance left of them."""
+    case = Case(name, "top_switch")
+    nmos(case, 0.0, 0.0)
+    nmos(case, 2.5, 0.0)
+    tie(case, -1.0 - distance, 0.0)
+    return case
+
+
 CASES = [
     passing,
+    lambda: switch_pair("switch_pass", 5.0),
+    lambda: switch_pair("switch_far", 18.0),
     latchup_far,
     latchup_no_tie,
     lambda: wide_case("metal1_wide", METAL1, 0.5, 2.0, 0.21),

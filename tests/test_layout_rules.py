@@ -27,9 +27,11 @@ def cases():
     return CASES
 
 
-def rules(path):
-    result = subprocess.run([python_exe(), str(ROOT / "layout" / "rules.py"), str(path)],
-                            capture_output=True, text=True, timeout=300)
+def rules(path, pair=("inp", "inn")):
+    command = [python_exe(), str(ROOT / "layout" / "rules.py"), str(path)]
+    if pair:
+        command += ["--plus", pair[0], "--minus", pair[1]]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
     figures = dict(re.findall(r"^([\w.]+) = (\S+)$", result.stdout, re.M))
     return result.returncode, figures, result.stdout
 
@@ -81,6 +83,20 @@ def test_missing_gate_net(cases):
     status, _, output = rules(cases / "no_inn_gate.gds")
     assert status != 0
     assert "no gate on net inn" in output
+
+
+def test_cell_without_pair(cases):
+    status, figures, output = rules(cases / "switch_pass.gds", pair=None)
+    assert status == 0, output
+    assert "centroid_offset_um" not in figures
+    assert float(figures["lu_b_worst_um"]) == pytest.approx(9.0, abs=0.15)
+
+
+def test_cell_without_pair_far_tie(cases):
+    status, figures, output = rules(cases / "switch_far.gds", pair=None)
+    assert status != 0, output
+    assert figures["lu_b_violations"] == "1", output
+    assert float(figures["lu_b_worst_um"]) == pytest.approx(22.0, abs=0.15)
 
 
 def test_missing_layout(tmp_path):
