@@ -71,7 +71,7 @@ pnr-plot:
 # cells that its script generates are saved beside it. Magic takes about a
 # second a cell, so every cell is redrawn on each call.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := comparator top_switch
+LAYOUT_CELLS := comparator top_switch sampler
 
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 

@@ -145,8 +145,8 @@ set drains   = ( xsmpp.cap_bot xsmpp.cap_top xsmpp.boot xsmpp.cas xsmpp.cas
 + xsmpp.pass_gate xsmpp.pass_gate xsmpp.boot xsmpp.cap_bot xsmpp.pass_gate
 + xsmpp.pass_gate
 + xsmpp.late_n1 xsmpp.late_n1 xsmpp.smp_late xsmpp.smp_late
-+ xsmpp.cb_gate xsmpp.cb_gate xsmpp.cb_gate xsmpp.xncb.mid
-+ xsmpp.xncs.mid xsmpp.cas_gate xsmpp.cas_gate xsmpp.cas_gate
++ xsmpp.cb_gate xsmpp.cb_gate xsmpp.cb_gate xsmpp.ncb_mid
++ xsmpp.ncs_mid xsmpp.cas_gate xsmpp.cas_gate xsmpp.cas_gate
 + xsmpp.pu_gate xsmpp.pu_gate )
 set gates    = ( xsmpp.cb_gate xsmpp.boot vdd xsmpp.cas_gate xsmpp.cas_gate
 + xsmpp.pu_gate xsmpp.boot xsmpp.pass_gate xsmpp.boot smp_bot
@@ -159,8 +159,8 @@ set sources  = ( vss vdd xsmpp.cas vss vdd
 + vdd xsmpp.cap_top xsmpp.cap_top pin_p xsmpp.cap_bot
 + xsmpp.cap_bot
 + vdd vss vdd vss
-+ vdd vdd xsmpp.xncb.mid vss
-+ vdd xsmpp.xncs.mid vss vss
++ vdd vdd xsmpp.ncb_mid vss
++ vdd xsmpp.ncs_mid vss vss
 + vdd vss )
 set bulks    = ( vss xsmpp.cap_top vss vss vdd
 + vdd xsmpp.cap_top xsmpp.cap_top vss vss
@@ -189,6 +189,22 @@ end
 
 save $drains $gates $sources $bulks
 run
+
+* A node that the netlist lacks leaves the vector that reads it unchanged,
+* so every probe is checked first, and a missing one ends the run with no
+* figures.
+let missing = 0
+foreach node $drains $gates $sources $bulks
+  let probe = 0
+  let probe = v($node)
+  if length(probe) < 2
+    echo "missing node: $node"
+    let missing = missing + 1
+  end
+end
+if missing > 0
+  quit 1
+end
 
 * Worst of |vgs|, |vgd| and |vds| over every device, worst of |vgb|, |vdb|
 * and |vsb|, which the kit's safe operating area also bounds, and the

@@ -59,6 +59,19 @@ its cause and the fix that is now in the sources.
    time of every whole-converter bench. Every deck now ends its control
    section with quit.
 
+2.3 Probe of a node that the extraction lacks
+   sampler_stress probed the stack nodes of the sampler's NAND and NOR as
+   xsmpp.xncb.mid and xsmpp.xncs.mid, which the extracted sampler names
+   xncb_mid and xncs_mid. ngspice reported the failed reads only on its
+   error stream and kept the previous device's vectors, so two devices
+   were judged on another device's voltages with no sign in the figures.
+   The stack nodes are now ports of those gates (ncb_mid, ncs_mid), so the
+   schematic and the extraction name them alike, and the deck checks every
+   probe after the run and stops with no figures when one is missing.
+   With the extracted sampler at fast_hot (run stress_fh), device_v is
+   1.407 V and bulk_v 2.115 V, against 1.411 V and 2.174 V on the
+   schematic (run stress_fh_schematic).
+
 3 Comparator
 ------------
 

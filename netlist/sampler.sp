@@ -29,7 +29,9 @@ XMN out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 + as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 .ends sampler_inv
 
-.subckt sampler_nand2 a b out vdd vss wn=0.6u
+* The stack node is a port, so the schematic and the extraction name it
+* alike for the benches that probe it.
+.subckt sampler_nand2 a b out mid vdd vss wn=0.6u
 XMPA out a vdd vdd sg13_lv_pmos w={wn} l=0.13u ng=1
 + as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 XMPB out b vdd vdd sg13_lv_pmos w={wn} l=0.13u ng=1
@@ -40,7 +42,7 @@ XMNB mid b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 + as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 .ends sampler_nand2
 
-.subckt sampler_nor2 a b out vdd vss wn=0.3u
+.subckt sampler_nor2 a b out mid vdd vss wn=0.3u
 XMPA mid a vdd vdd sg13_lv_pmos w={4*wn} l=0.13u ng=1
 + as={4*wn*0.34u} ad={4*wn*0.34u} ps={2*(4*wn+0.34u)} pd={2*(4*wn+0.34u)}
 XMPB out b mid vdd sg13_lv_pmos w={4*wn} l=0.13u ng=1
@@ -92,8 +94,8 @@ XDL2  late_n1  smp_late vdd vss sampler_inv wn=0.15u
 XCDL  smp_late vss cap_cmim w=4u l=4u
 * smp on the device at vss, so the stack node is never left floating on
 * its fast edge. The weak pull-up slows cap_bot's fall for boot to follow.
-XNCB  smp_late smp      cb_gate  vdd vss sampler_nand2 wn=0.15u
-XNCS  smp      smp_late cas_gate vdd vss sampler_nor2
+XNCB  smp_late smp      cb_gate  ncb_mid vdd vss sampler_nand2 wn=0.15u
+XNCS  smp      smp_late cas_gate ncs_mid vdd vss sampler_nor2
 XIPU  cas_gate pu_gate  vdd vss sampler_inv
 
 * ----------------------------------------------------------------------------
@@ -143,11 +145,4 @@ XMNST pass_gate smp cap_bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMNFL pass_gate boot cap_bot vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* ----------------------------------------------------------------------------
-* Wiring estimates
-* ----------------------------------------------------------------------------
-CWBOOT boot      vss 10f
-CWIN   vin       vss 8f
-CWTOP  cap_top   vss 2f
-CWPASS pass_gate vss 1f
 .ends sampler

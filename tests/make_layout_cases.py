@@ -169,10 +169,34 @@ def switch_pair(name, distance):
     return case
 
 
+def sampler_row(name, strip_end):
+    """Five NMOS in a row above a substrate tie strip that ends at
+    strip_end, PMOS with an n+ well tie in an n-well above them, and one
+    more NMOS 20 um beyond the row, as the bootstrap devices of the sampler
+    stand at the b10 end."""
+    case = Case(name, "sampler")
+    for column in range(5):
+        nmos(case, 2.5 * column, 0.0)
+    nmos(case, 30.0, 0.0)
+    case.box(ACTIV, -1.0, -3.0, strip_end, -2.0)
+    case.box(PSD, -1.2, -3.2, strip_end + 0.2, -1.8)
+
+    case.box(NWELL, -1.0, 3.0, 13.0, 8.0)
+    for column in range(5):
+        x = 2.5 * column
+        case.box(ACTIV, x, 4.0, x + 1.5, 5.0)
+        case.box(PSD, x - 0.2, 3.8, x + 1.7, 5.2)
+        case.box(GATPOLY, x + 0.5, 3.8, x + 1.0, 5.2)
+    case.box(ACTIV, 0.0, 6.5, 12.0, 7.0)
+    return case
+
+
 CASES = [
     passing,
     lambda: switch_pair("switch_pass", 5.0),
     lambda: switch_pair("switch_far", 18.0),
+    lambda: sampler_row("sampler_pass", 31.5),
+    lambda: sampler_row("sampler_far", 10.0),
     latchup_far,
     latchup_no_tie,
     lambda: wide_case("metal1_wide", METAL1, 0.5, 2.0, 0.21),

@@ -99,6 +99,20 @@ def test_cell_without_pair_far_tie(cases):
     assert float(figures["lu_b_worst_um"]) == pytest.approx(22.0, abs=0.15)
 
 
+def test_sampler_row(cases):
+    status, figures, output = rules(cases / "sampler_pass.gds", pair=None)
+    assert status == 0, output
+    assert figures["lu_b_nplus_areas"] == "6", output
+    assert float(figures["lu_b_worst_um"]) == pytest.approx(3.0, abs=0.15)
+
+
+def test_sampler_row_short_strip(cases):
+    status, figures, output = rules(cases / "sampler_far.gds", pair=None)
+    assert status != 0, output
+    assert figures["lu_b_violations"] == "1", output
+    assert float(figures["lu_b_worst_um"]) == pytest.approx(21.7, abs=0.15)
+
+
 def test_missing_layout(tmp_path):
     status, _, output = rules(tmp_path / "absent.gds")
     assert status != 0
