@@ -137,7 +137,8 @@ XDN0  vdd    drv_en drv_en_b bn0  vref vss dac_driver scale=1
 .control
 * Sampler devices as drain, gate, source and bulk, P side, with polarity 1
 * for NMOS and -1 for PMOS. Each bit gate is one NMOS on boot and one PMOS
-* on smp_bot_b between pin_p and its plate.
+* on smp_bot_b between pin_p and its plate. The NMOS on boot (the bit gates,
+* XMNBC, XMNIN and XMNFL) stand in the isolated p-well on cap_bot.
 set gate_a = ( pin_p pin_p pin_p pin_p pin_p pin_p pin_p pin_p pin_p pin_p pin_p )
 set gate_b = ( bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 )
 
@@ -162,9 +163,9 @@ set sources  = ( vss vdd xsmpp.cas vss vdd
 + vdd vdd xsmpp.ncb_mid vss
 + vdd xsmpp.ncs_mid vss vss
 + vdd vss )
-set bulks    = ( vss xsmpp.cap_top vss vss vdd
-+ vdd xsmpp.cap_top xsmpp.cap_top vss vss
-+ vss
+set bulks    = ( vss xsmpp.cap_top xsmpp.cap_bot vss vdd
++ vdd xsmpp.cap_top xsmpp.cap_top xsmpp.cap_bot vss
++ xsmpp.cap_bot
 + vdd vss vdd vss
 + vdd vdd vss vss
 + vdd vdd vss vss
@@ -182,7 +183,7 @@ while k <= $#gate_a
   set drains   = ( $drains $gate_a[$&k] $gate_a[$&k] )
   set gates    = ( $gates xsmpp.boot smp_bot_b )
   set sources  = ( $sources $gate_b[$&k] $gate_b[$&k] )
-  set bulks    = ( $bulks vss vdd )
+  set bulks    = ( $bulks xsmpp.cap_bot vdd )
   set polarity = ( $polarity 1 -1 )
   let k = k + 1
 end

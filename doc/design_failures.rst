@@ -204,6 +204,56 @@ its cause and the fix that is now in the sources.
    The row stays open with its figure of 1.411 V in the design and 1.384 V
    as the best of the three attempts.
 
+5.5 Bootstrapped gates over the kit's bulk limit
+   The NMOS with a gate or drain on boot (the eleven bit gates, XMNBC,
+   XMNIN and XMNFL) had their bulk on vss while boot rises to vin + vdd.
+   sampler_stress on the extracted sampler gave bulk_v = 2.115 V at
+   fast_hot (run stress_fh), on XMNBC's drain, against the kit's 1.6 V on
+   VGB, VDB and VSB. These devices now stand in one p-well on cap_bot,
+   isolated by nBuLay whose NWell ring is tied to vdd. The well is at vin
+   while the gates sample and at vss in hold, so VGB stays near the
+   bootstrap voltage and the well's junctions stay reverse biased. The
+   first redraw met every row, and the figures of the extracted layout
+   are given in the table below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - bulk_v
+        - device_v
+        - junction_forward_v
+        - Run
+      * - fast_hot
+        - 1.408 V
+        - 1.410 V
+        - 0.235 V
+        - stress_iso_fast_hot
+      * - tt
+        - 1.295 V
+        - 1.295 V
+        - 0.212 V
+        - stress_iso_tt
+      * - slow_cold
+        - 1.194 V
+        - 1.194 V
+        - 0.177 V
+        - stress_iso_slow_cold
+
+   The worst bulk voltage is now that of a bit gate PMOS whose plate dips
+   below vss in hold. With no body effect left on the bit gate NMOS, the
+   MSB gate's time constant fell from 0.168 ns to 0.131 ns and its change
+   over the range from 0.047 ns to 0.033 ns at slow_cold (run
+   signoff_iso1, extracted). top_floor gives 8.02 mV at tt (run
+   top_floor_tt).
+
+   The kit's isolbox, which models the well's junctions (about 0.17 pF
+   from cap_bot to vdd at zero bias), is not in the netlist, because the
+   sign-off's layout match takes no isolbox. A copy of the extracted
+   netlist with the isolbox added gave 1.408 V, 1.408 V and 0.238 V at
+   fast_hot (run stress_isobox_fh), and 0.133 ns and 0.034 ns at
+   slow_cold (run ron_isobox_sc), so the figures without it hold.
+
 6 Logic supply
 --------------
 

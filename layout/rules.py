@@ -29,6 +29,7 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+NBULAY = (32, 0)
 
 METALS = {
     "Metal1": (8, 0),
@@ -126,8 +127,11 @@ def dbu(layout, value):
 
 
 # ----------------------------------------------------------------------------
-# LU.b: every part of N+ outside a well within 20 um of a substrate tie
+# LU.b: every part of N+ outside an n-well within 20 um of a p-well tie
 # ----------------------------------------------------------------------------
+# A p-well isolated by nBuLay has its own potential, so its N+ counts only
+# its ties, and N+ in the substrate only the substrate's. Isolated wells are
+# taken together, which holds while a cell has one.
 def disc(layout, radius):
     r = dbu(layout, radius)
     points = [db.Point(int(round(r * math.cos(2 * math.pi * k / DISC_POINTS))),
@@ -151,15 +155,23 @@ def latchup(layout, top):
     activ = region(layout, top, ACTIV)
     psd = region(layout, top, PSD)
     nwell = region(layout, top, NWELL)
+    isolated = region(layout, top, NBULAY) - nwell
     nplus = (activ - psd) - nwell
     ties = (activ & psd) - nwell
 
-    if nplus.is_empty():
-        return {"lu_b_nplus_areas": 0, "lu_b_violations": 0, "lu_b_worst_um": 0.0}
+    results = [tie_distance(layout, nplus - isolated, ties - isolated),
+               tie_distance(layout, nplus & isolated, ties & isolated)]
+    return {"lu_b_nplus_areas": sum(result[0] for result in results),
+            "lu_b_violations": sum(result[1] for result in results),
+            "lu_b_worst_um": max(result[2] for result in results)}
 
+
+def tie_distance(layout, nplus, ties):
+    """(N+ areas, those beyond LU.b, the worst distance) of one p-well."""
+    if nplus.is_empty():
+        return 0, 0, 0.0
     if ties.is_empty():
-        return {"lu_b_nplus_areas": nplus.count(), "lu_b_violations": nplus.count(),
-                "lu_b_worst_um": math.inf}
+        return nplus.count(), nplus.count(), math.inf
     outside = nplus - reach(layout, ties, LU_B_DISTANCE)
     violations = outside.count()
 
@@ -173,9 +185,7 @@ def latchup(layout, top):
             high = middle
         else:
             low = middle
-    worst = high
-    return {"lu_b_nplus_areas": nplus.count(), "lu_b_violations": violations,
-            "lu_b_worst_um": worst}
+    return nplus.count(), violations, high
 
 
 # ----------------------------------------------------------------------------

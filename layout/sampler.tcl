@@ -3,23 +3,6 @@
 # ============================================================================
 # Run from the output folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc sampler.tcl
-#
-# Two rows of devices, NMOS below and PMOS above, hold the eleven bit gates
-# in bit order along the vin line (b0 at the left end, b10 at the right) and
-# the bootstrap circuit after them. The delay capacitor and the bootstrap
-# capacitor stand beyond the b10 end. From the bottom up:
-#   substrate tie (vss)
-#   part A    tracks of the NMOS contacts
-#   NMOS row
-#   part G    tracks of the NMOS gates
-#   well ties (vdd, and cap_top in a well of its own)
-#   part C    tracks of the PMOS contacts
-#   PMOS row  the vdd well, then the cap_top well
-#   part T    tracks of the PMOS gates
-# Contacts drop into the part below their row and gates rise into the part
-# above it, on metal2, to metal3 tracks. A net in more than one part gets
-# metal4 risers: vin and each bit net one at each contact of a bit gate, and
-# a net of the bootstrap circuit one near the middle of its terminals.
 
 set cell_name sampler
 set out_dir   [pwd]
@@ -41,26 +24,33 @@ set top_metal      1.64   ;# TopMetal1 width (TM1.a)
 set top_via        0.62   ;# TopVia1 region: one 0.42 cut in 0.1 of Metal5
 set cap_boot       16.0   ;# bootstrap capacitor side
 set cap_delay      4.0    ;# delay capacitor side
+set iso_enclosure  1.3    ;# nBuLay beyond p-well diffusion (nmosi.b asks 1.24)
+set iso_ring       0.7    ;# NWell ring inside nBuLay (nmosi.d asks 0.62)
+set iso_gap        2.6    ;# p-well diffusion to the next NMOS (nmosi.b and NBL.e)
+set iso_base       1.0    ;# substrate tie to nBuLay (NBL.f asks 0.5)
+set iso_clearance  2.4    ;# nBuLay to a PMOS well (NBL.d asks 2.2)
 
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
 # Bit gates b0 to b10 as finger width and finger count (netlist/sampler.sp).
 # Each finger is a device of its own, the NMOS on boot, the PMOS on smp_b.
+# The NMOS stand in the isolated p-well on cap_bot.
 set bit_gates {
     0 0.15 1   1 0.15 1   2 0.15 1   3 0.15 1   4 0.15 1   5 0.3 1
     6 0.6 1    7 1.2 1    8 2.4 1    9 2.4 2    10 2.4 4
 }
 # The bootstrap circuit: name, type, w, left contact, gate, right contact,
 # well. XMNCB's two fingers are two devices. Subcircuit devices are named
-# after their instance (XNCB_XMNA is XNCB's XMNA).
+# after their instance (XNCB_XMNA is XNCB's XMNA). The NMOS on boot follow
+# the bit gates in the isolated p-well.
 set bootstrap {
-    XMNIN     nmos 1    vin       boot      cap_bot   -
+    XMNIN     nmos 1    vin       boot      cap_bot   cap_bot
+    XMNFL     nmos 0.3  cap_bot   boot      pass_gate cap_bot
+    XMNBC     nmos 1    boot      vdd       cas       cap_bot
     XMNCB_1   nmos 2    cap_bot   cb_gate   vss       -
     XMNCB_2   nmos 2    vss       cb_gate   cap_bot   -
-    XMNFL     nmos 0.3  cap_bot   boot      pass_gate -
     XMNST     nmos 0.5  pass_gate smp       cap_bot   -
-    XMNBC     nmos 1    boot      vdd       cas       -
     XMNBD     nmos 1    cas       cas_gate  vss       -
     XNCS_XMNA nmos 0.3  vss       smp       cas_gate  -
     XNCS_XMNB nmos 0.3  cas_gate  smp_late  vss       -
@@ -103,7 +93,7 @@ proc add_device {name type w left gate right well} {
 }
 foreach {bit w fingers} $bit_gates {
     for {set f 1} {$f <= $fingers} {incr f} {
-        add_device XG${bit}_XMN_$f nmos $w vin boot b$bit -
+        add_device XG${bit}_XMN_$f nmos $w vin boot b$bit cap_bot
         add_device XG${bit}_XMP_$f pmos $w vin smp_b b$bit vdd
     }
 }
@@ -120,8 +110,8 @@ proc half_width {name} {
 # Horizontal placement
 # ----------------------------------------------------------------------------
 # The two devices of a bit gate finger share one slot. The bootstrap devices
-# follow in each row, and the cap_top well starts a well space after the
-# vdd well.
+# follow in each row. The NMOS row leaves the isolated p-well after XMNBC,
+# and the cap_top well starts a well space after the vdd well.
 set cursor 0.0
 foreach name $order {
     if {![string match XG*_XMN_* $name]} { continue }
@@ -134,12 +124,13 @@ foreach name $order {
 }
 set bit_end [expr {$cursor - $device_gap}]
 array set row_cursor [list nmos $cursor pmos $cursor]
-set last_well vdd
+set last_well(pmos) vdd
+set last_well(nmos) cap_bot
 foreach {name type w left gate right well} $bootstrap {
-    if {$type eq "pmos" && $well ne $last_well} {
-        set row_cursor(pmos) [expr {$row_cursor(pmos) - $device_gap \
-            + 2 * $well_margin + $well_space}]
-        set last_well $well
+    if {$well ne $last_well($type)} {
+        set space [expr {$type eq "pmos" ? 2 * $well_margin + $well_space : $iso_gap}]
+        set row_cursor($type) [expr {$row_cursor($type) - $device_gap + $space}]
+        set last_well($type) $well
     }
     set half [half_width $name]
     dict set device($name) x [expr {$row_cursor($type) + $half}]
@@ -158,7 +149,8 @@ set boot_contact [expr {$boot_left + 1.0}]
 # ----------------------------------------------------------------------------
 # Terminals by part
 # ----------------------------------------------------------------------------
-# kind: contact (left or right), gate, or tie (a well or substrate tie)
+# kind: contact (left or right), gate, or the row of a tie (sub_tie,
+# iso_tie, well_tie or ring_tie)
 array set terminals {A {} G {} C {} T {}}
 foreach name $order {
     set info $device($name)
@@ -171,16 +163,22 @@ foreach name $order {
     lappend terminals($above) [list [dict get $info gate_net] $x gate $name]
 }
 # Ties join their net where a contact of that net drops past them: vss at
-# the substrate tie, and each well's net at its own well tie.
+# the substrate tie, cap_bot at the p-well tie and each n-well's net at its
+# own well tie. The ring of the isolated well meets vdd at XMNBC's gate.
 foreach part {A C} {
     foreach terminal $terminals($part) {
         lassign $terminal net x kind name
         set well [dict get $device($name) well]
-        if {($part eq "A" && $net eq "vss") || ($part eq "C" && $net eq $well)} {
-            lappend terminals($part) [list $net $x tie $name]
+        if {$part eq "A" && $net eq "vss"} {
+            lappend terminals($part) [list $net $x sub_tie $name]
+        } elseif {$part eq "A" && $net eq $well} {
+            lappend terminals($part) [list $net $x iso_tie $name]
+        } elseif {$part eq "C" && $net eq $well} {
+            lappend terminals($part) [list $net $x well_tie $name]
         }
     }
 }
+lappend terminals(G) [list vdd [dict get $device(XMNBC) x] ring_tie XMNBC]
 
 # ----------------------------------------------------------------------------
 # Metal4 risers
@@ -252,6 +250,21 @@ proc track_count {part} {
 # ----------------------------------------------------------------------------
 # Vertical placement
 # ----------------------------------------------------------------------------
+# Two rows of devices, NMOS below and PMOS above, hold the bit gates in bit
+# order along the vin line (b0 at the left end) and the bootstrap circuit
+# after them. From the bottom up:
+#   substrate tie (vss)
+#   part A    tracks of the NMOS contacts, over the p-well tie (cap_bot)
+#   NMOS row  the isolated p-well, then the substrate
+#   part G    tracks of the NMOS gates, over the ring of the isolated well
+#   well ties (vdd, and cap_top in a well of its own)
+#   part C    tracks of the PMOS contacts
+#   PMOS row  the vdd well, then the cap_top well
+#   part T    tracks of the PMOS gates
+# Contacts drop into the part below their row and gates rise into the part
+# above it, on metal2, to metal3 tracks. A net in more than one part gets
+# metal4 risers: vin and each bit net one at each contact of a bit gate, and
+# a net of the bootstrap circuit one near the middle of its terminals.
 # Rows are aligned on the bottom of their diffusion. A row's top is the cap
 # of its highest gate via.
 proc row_extent {type} {
@@ -267,12 +280,36 @@ proc row_extent {type} {
 }
 foreach part {A G C T} { set count($part) [track_count $part] }
 
+# The isolated well's nBuLay box holds its p-well tie at the bottom and
+# reaches past the gate vias at the top, where the generator's ring tie runs
+# on the box edge.
+set tie_half [expr {$tie_height / 2.0}]
+set iso_left  1e9
+set iso_right -1e9
+set iso_height 0.0
+foreach name $order {
+    if {[dict get $device($name) well] ne "cap_bot"} { continue }
+    set x [dict get $device($name) x]
+    set iso_left [expr {min($iso_left, $x - [half_width $name])}]
+    set iso_right [expr {max($iso_right, $x + [half_width $name])}]
+    set iso_height [expr {max($iso_height, [dict get $device($name) height])}]
+}
+set iso_left  [expr {$iso_left - $iso_enclosure}]
+set iso_right [expr {$iso_right + $iso_enclosure}]
+
 set sub_tie 0.0
+set iso_bottom [expr {$sub_tie + $tie_half + $iso_base}]
+set iso_tie   [expr {$iso_bottom + $iso_enclosure + $tie_half}]
 set base(A)   [expr {$sub_tie + $tie_margin}]
-set row(nmos) [expr {$base(A) + ($count(A) - 1) * $track_pitch + $row_clearance}]
+set row(nmos) [expr {max($base(A) + ($count(A) - 1) * $track_pitch, \
+    $iso_tie + $tie_half) + $row_clearance}]
+set iso_top   [expr {max($row(nmos) + $iso_height + $iso_enclosure, \
+    $row(nmos) + [row_extent nmos] + $row_clearance)}]
 set base(G)   [expr {$row(nmos) + [row_extent nmos] + $row_clearance}]
-set well_tie  [expr {$base(G) + ($count(G) - 1) * $track_pitch + $subchannel_gap}]
+set well_tie  [expr {max($base(G) + ($count(G) - 1) * $track_pitch + $subchannel_gap, \
+    $iso_top + $iso_clearance + $well_margin + $tie_half)}]
 set base(C)   [expr {$well_tie + $subchannel_gap}]
+set ring_tie  $iso_top
 set row(pmos) [expr {$base(C) + ($count(C) - 1) * $track_pitch + $row_clearance}]
 set row_top   [expr {$row(pmos) + [row_extent pmos]}]
 set base(T)   [expr {$row_top + $row_clearance}]
@@ -309,8 +346,8 @@ foreach part {A G C T} {
                     [expr {$x + 0.15}] [expr {$y + $via_cap}]
                 draw_via via1 $x $y
             }
-            tie {
-                set y [expr {$part eq "A" ? $sub_tie : $well_tie}]
+            sub_tie - iso_tie - well_tie - ring_tie {
+                set y [set $kind]
                 draw_via via1 $x $y
             }
         }
@@ -335,7 +372,6 @@ foreach net [array names riser] {
 # ----------------------------------------------------------------------------
 # Wells and ties
 # ----------------------------------------------------------------------------
-set tie_half [expr {$tie_height / 2.0}]
 foreach well {vdd cap_top} {
     set left 1e9
     set right -1e9
@@ -350,6 +386,25 @@ foreach well {vdd cap_top} {
     draw_tie nsd nsc $left $right $well_tie
 }
 draw_tie psd psc [expr {-$tie_half}] [expr {$row_end + $tie_half}] $sub_tie
+
+# The generator's NWell ring overlaps nBuLay by 0.365 um only, so the ring
+# is widened inward to iso_ring. The ring tie takes a metal1 pad under the
+# via to vdd.
+box [snap $iso_left]um [snap $iso_bottom]um [snap $iso_right]um [snap $iso_top]um
+sg13g2::deep_nwell_draw
+set inner_left   [expr {$iso_left + $iso_ring}]
+set inner_right  [expr {$iso_right - $iso_ring}]
+set inner_bottom [expr {$iso_bottom + $iso_ring}]
+set inner_top    [expr {$iso_top - $iso_ring}]
+draw nwell $iso_left $iso_bottom $inner_left $iso_top
+draw nwell $inner_right $iso_bottom $iso_right $iso_top
+draw nwell $iso_left $iso_bottom $iso_right $inner_bottom
+draw nwell $iso_left $inner_top $iso_right $iso_top
+set ring_x [dict get $device(XMNBC) x]
+draw metal1 [expr {$ring_x - 0.2}] [expr {$ring_tie - 0.15}] \
+    [expr {$ring_x + 0.2}] [expr {$ring_tie + 0.15}]
+draw_tie psd psc [expr {$iso_left + $iso_enclosure}] \
+    [expr {$iso_right - $iso_enclosure}] $iso_tie
 
 # ----------------------------------------------------------------------------
 # Capacitors

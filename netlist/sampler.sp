@@ -10,9 +10,11 @@
 * faster. Series chains of minimum gates were dropped, because the node
 * inside a chain floats in hold and kept the NMOS channel charge, which held
 * it near -0.25 V under a PMOS gate at vdd.
-.subckt sampler_tg a b boot smp_b vdd vss wid=0.15u fingers=1
-* bootstrapped, carries the lower half of the range
-XMN a boot  b vss sg13_lv_nmos w={wid} l=0.13u ng={fingers}
+.subckt sampler_tg a b boot well smp_b vdd wid=0.15u fingers=1
+* Bootstrapped, carries the lower half of the range. Its isolated p-well
+* follows vin while sampling, so the gate never stands more than the
+* bootstrap voltage above its bulk.
+XMN a boot  b well sg13_lv_nmos w={wid} l=0.13u ng={fingers}
 + as={wid*0.34u} ad={wid*0.34u} ps={2*(wid+0.34u)} pd={2*(wid+0.34u)}
 * equal width, lowers the resistance above mid-scale
 XMP a smp_b b vdd sg13_lv_pmos w={wid} l=0.13u ng={fingers}
@@ -58,17 +60,22 @@ XMNB out b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * Bit gates
 * ----------------------------------------------------------------------------
-XG10 vin b10 boot smp_b vdd vss sampler_tg wid=9.6u  fingers=4
-XG9  vin b9  boot smp_b vdd vss sampler_tg wid=4.8u  fingers=2
-XG8  vin b8  boot smp_b vdd vss sampler_tg wid=2.4u
-XG7  vin b7  boot smp_b vdd vss sampler_tg wid=1.2u
-XG6  vin b6  boot smp_b vdd vss sampler_tg wid=0.6u
-XG5  vin b5  boot smp_b vdd vss sampler_tg wid=0.3u
-XG4  vin b4  boot smp_b vdd vss sampler_tg wid=0.15u
-XG3  vin b3  boot smp_b vdd vss sampler_tg
-XG2  vin b2  boot smp_b vdd vss sampler_tg
-XG1  vin b1  boot smp_b vdd vss sampler_tg
-XG0  vin b0  boot smp_b vdd vss sampler_tg
+* The NMOS on boot (these, XMNBC, XMNIN and XMNFL) share one p-well on
+* cap_bot, isolated by a deep n-well on vdd. The kit's isolbox that models
+* the well's junctions is left out, because the layout match takes no
+* isolbox. Its junction, about 0.17 pF from cap_bot to vdd, was simulated
+* in a copy (Design failures, section 5.5).
+XG10 vin b10 boot cap_bot smp_b vdd sampler_tg wid=9.6u  fingers=4
+XG9  vin b9  boot cap_bot smp_b vdd sampler_tg wid=4.8u  fingers=2
+XG8  vin b8  boot cap_bot smp_b vdd sampler_tg wid=2.4u
+XG7  vin b7  boot cap_bot smp_b vdd sampler_tg wid=1.2u
+XG6  vin b6  boot cap_bot smp_b vdd sampler_tg wid=0.6u
+XG5  vin b5  boot cap_bot smp_b vdd sampler_tg wid=0.3u
+XG4  vin b4  boot cap_bot smp_b vdd sampler_tg wid=0.15u
+XG3  vin b3  boot cap_bot smp_b vdd sampler_tg
+XG2  vin b2  boot cap_bot smp_b vdd sampler_tg
+XG1  vin b1  boot cap_bot smp_b vdd sampler_tg
+XG0  vin b0  boot cap_bot smp_b vdd sampler_tg
 
 * ----------------------------------------------------------------------------
 * Bootstrap capacitor
@@ -108,8 +115,9 @@ XMNCB cap_bot cb_gate vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * when cap_top rises above vdd.
 XMPCT cap_top boot vdd cap_top sg13_lv_pmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* pulls boot to vss through the cascode
-XMNBC boot vdd cas vss sg13_lv_nmos w=1u l=0.13u ng=1
+* Pulls boot to vss through the cascode. It shares the bit gates' p-well,
+* because boot stands above vdd while sampling.
+XMNBC boot vdd cas cap_bot sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNBD cas cas_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -135,14 +143,14 @@ XMPTR boot pass_gate cap_top cap_top sg13_lv_pmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Stacks the capacitor on vin. Its gate is boot, so it passes the whole
 * range. Narrow, because it overlaps the cap_bot pull-down at both edges.
-XMNIN cap_bot boot vin vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNIN cap_bot boot vin cap_bot sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * starts the transfer switch from cap_bot, which is at vss when smp rises
 XMNST pass_gate smp cap_bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * Keeps pass_gate at vin above vdd minus a threshold, where the start
 * device stops conducting, so the transfer switch never sees more than vdd.
-XMNFL pass_gate boot cap_bot vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNFL pass_gate boot cap_bot cap_bot sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .ends sampler

@@ -16,6 +16,7 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+NBULAY = (32, 0)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
@@ -191,12 +192,37 @@ def sampler_row(name, strip_end):
     return case
 
 
+def sampler_isolated(name, tie_inside):
+    """Five NMOS in an nBuLay box inside its NWell ring, as the sampler's
+    bit gates, with or without a p-well tie in the box, and one substrate
+    NMOS 3.5 um beyond the end of a substrate tie strip that runs under
+    the box."""
+    case = Case(name, "sampler")
+    case.box(NBULAY, -1.5, 0.0, 13.5, 6.0)
+    case.box(NWELL, -1.5, 0.0, -0.8, 6.0)
+    case.box(NWELL, 12.8, 0.0, 13.5, 6.0)
+    case.box(NWELL, -1.5, 0.0, 13.5, 0.7)
+    case.box(NWELL, -1.5, 5.3, 13.5, 6.0)
+    for column in range(5):
+        nmos(case, 2.5 * column, 3.0)
+    if tie_inside:
+        case.box(ACTIV, 0.0, 1.3, 11.5, 1.8)
+        case.box(PSD, -0.2, 1.1, 11.7, 2.0)
+
+    case.box(ACTIV, -1.0, -3.0, 14.0, -2.0)
+    case.box(PSD, -1.2, -3.2, 14.2, -1.8)
+    nmos(case, 16.0, -3.0)
+    return case
+
+
 CASES = [
     passing,
     lambda: switch_pair("switch_pass", 5.0),
     lambda: switch_pair("switch_far", 18.0),
     lambda: sampler_row("sampler_pass", 31.5),
     lambda: sampler_row("sampler_far", 10.0),
+    lambda: sampler_isolated("sampler_isolated", True),
+    lambda: sampler_isolated("sampler_isolated_untied", False),
     latchup_far,
     latchup_no_tie,
     lambda: wide_case("metal1_wide", METAL1, 0.5, 2.0, 0.21),

@@ -113,6 +113,22 @@ def test_sampler_row_short_strip(cases):
     assert float(figures["lu_b_worst_um"]) == pytest.approx(21.7, abs=0.15)
 
 
+def test_sampler_isolated_well(cases):
+    status, figures, output = rules(cases / "sampler_isolated.gds", pair=None)
+    assert status == 0, output
+    assert figures["lu_b_nplus_areas"] == "6", output
+    assert float(figures["lu_b_worst_um"]) == pytest.approx(3.5, abs=0.15)
+
+
+def test_sampler_isolated_well_untied(cases):
+    # the substrate strip lies within 20 um of the box but counts for none
+    # of the N+ inside it
+    status, figures, output = rules(cases / "sampler_isolated_untied.gds", pair=None)
+    assert status != 0, output
+    assert figures["lu_b_violations"] == "5", output
+    assert figures["lu_b_worst_um"] == "inf", output
+
+
 def test_missing_layout(tmp_path):
     status, _, output = rules(tmp_path / "absent.gds")
     assert status != 0
