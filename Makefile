@@ -111,12 +111,17 @@ conversion: all
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at speed=$(SPEED)
 
-# Both configurations run whatever the first one's verdict, and the target
-# fails if either does.
+# Every configuration in signoff/ runs whatever the verdict of the one
+# before, and the target fails if any does. The converter's runs come first
+# because they are the longest.
+SIGNOFF_CONFIGS := signoff/adc.toml \
+                   $(filter-out signoff/adc.toml %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
 signoff: all
 	status=0; \
-	signoff run signoff/adc.toml || status=1; \
-	signoff run signoff/comparator.toml || status=1; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
 	exit $$status
 
 # ----------------------------------------------------------------------------

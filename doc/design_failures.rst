@@ -45,6 +45,55 @@ its cause and the fix that is now in the sources.
    against a spread of +-0.40 LSB over the record, because the model does
    not carry its cause (section 7.4).
 
+1.4 Converter runs that a looser tolerance or another solver breaks
+   A whole-converter run spends its time at the clock edges. In adc_dc at
+   tt in fast mode (extracted comparator, 389 s), ngspice reported 30,627
+   timepoints, 7,641 of them rejected, and 111,000 iterations, and 336 s
+   of the 389 s went to loading the device models. Of the timepoints, 78%
+   lie within 2 ns after a clock edge, where the comparator regenerates
+   and the logic switches, and the median step is 18 ps. The rejections
+   come from the truncation error, since a limit of 40 iterations a step in
+   place of 10 gave the same counts. Each change below was run on a copy
+   of that deck, or on every corner of the converter benches, against the
+   design of the same day.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 15 55
+
+      * - Change
+        - CPU time
+        - Result
+      * - KLU in place of the sparse solver
+        - stops
+        - the first transient step gives NaN on every node
+      * - reltol 1e-3 in place of 1e-4
+        - 198 s
+        - adc_dc at tt gave the same codes, but the d_cosim shim reported
+          time reversal at fast_hot in adc_wake, adc_powerdown and
+          model_match, adc_wake gave 0 LSB at tt in fast mode and 2 LSB at
+          slow_cold in slow mode (1 LSB and 0 LSB at 1e-4), model_match gave
+          2 LSB at slow_cold in slow mode, and adc_power fell by 1.2% (fast)
+          and 1.5% (slow)
+      * - largest step tclk/8 in place of tclk/40
+        - 402 s
+        - 28,310 timepoints, no gain
+      * - abstol 1e-10 in place of 1e-12
+        - 366 s
+        - 30,604 timepoints, no gain beyond the spread of the machine
+      * - 100 ps edges on the logic's bridges in place of 10 ps
+        - 342 s
+        - 29,649 timepoints, top_min_v moved by 0.1 mV
+      * - logic_wake with a 1 ns print step in place of 200 ps
+        - 191 s (245 s)
+        - margin 2.601 ns against 2.611 ns and droop 15.88 mV against
+          15.80 mV at tt
+
+   Each change either failed a run or moved a figure, so the decks keep
+   reltol 1e-4, the sparse solver and their steps. The benches of
+   signoff/adc.toml are listed longest first, so that no long run starts
+   late.
+
 2 Netlists and decks
 --------------------
 
@@ -289,17 +338,84 @@ its cause and the fix that is now in the sources.
    releases rst_n.
 
 7.4 Full-scale codes that the model does not reproduce (open)
-   model_match finds a difference of 1 LSB at tt in fast mode (16 on the
+   model_match found a difference of 1 LSB at tt in fast mode (16 on the
    transistors against 15 on the model at -0.97 V) and at fast_hot in both
-   modes (1007 against 1008 at +0.97 V). The model gives the ideal code in
-   each case. Each difference arises at the bit-4 trial, where the residue
-   is 0.5 LSB, so the transistors are off by at least 0.5 LSB there. The
-   open top switch's leakage is at most 2.8 nA at fast_hot (about 13 uV a
-   fast period) and is not the cause. The tt case is the first conversion of section 1.3,
-   whose cause the model does not carry. The model has no kickback,
-   top-switch resistance or input-dependent comparator delay, and the
-   cause of the fast_hot cases is not isolated. The row, at most 1 LSB, is
-   met.
+   modes (1007 against 1008 at +0.97 V). Each difference arises at the
+   bit-4 trial, where the residue is half an LSB. The model takes
+   its threshold from the comparator_offset search without mismatch on the
+   extracted comparator at the corner (0.006 mV at tt and 0.238 mV at
+   fast_hot in fast mode). That search gives the input (inp less inn) at
+   which cmp turns to 1, and the converter connects inp to top_n, so the
+   model compares top_n less top_p with it, which is the right sign. The
+   top-plate voltages carry the attenuation, so the threshold needs no
+   further scaling.
+
+   Three causes were then measured at fast_hot, with the extracted
+   comparator and top switch and the schematics of the other blocks. The
+   figures are given in the table below.
+
+   ================================  ==============================  ============
+   Cause                             Run (copy of the script)        Figure
+   ================================  ==============================  ============
+   Threshold on the arrays, P all 1  mm_fh1, load_high_fast (97 s)   +0.551 mV
+   Threshold on the arrays, P all 0  mm_fh1, load_low_fast (96 s)    -0.116 mV
+   Top switch charge, each plate     mm_fh1, inject_* (5 s each)     -3.0 fC
+   Delay at 1 mV and at 4 mV         mm_fh1, delay_fast (3 s each)   1.19, 1.09 ns
+   ================================  ==============================  ============
+
+   The kickback of the comparator reaches the bottom plates through the
+   drivers, and the PMOS drivers from vref and the NMOS drivers to vss hold
+   them differently. The threshold on the converter's own load therefore
+   moves with the code, by +0.31 mV and -0.35 mV at the two ends of the DAC
+   against the 3.8 pF plates of comparator_offset, which is about 0.3 LSB
+   and is the main cause. The same search after a 3 ns reset gave a
+   threshold about 0.4 mV towards the previous decision, and after a reset
+   of half a fast-mode period no dependence on it (0.5515 mV after either
+   decision at code 1023), so the search resets that long. Each top switch
+   leaves about -3.0 fC on its plate (0.85 mV), and the two plates differ
+   by at most 0.08 fC (22 uV). The delay grows by 0.06 ns for every factor
+   e of less overdrive, and a half-LSB trial decides in about 1.24 ns
+   (front-end probe fe_fh at code 1008, transistors), far inside the low
+   half of the clock, so the delay moves no code in the synchronous modes.
+
+   A copy of the parameter script took all three from block runs at the
+   corner (the threshold on the arrays at both ends of the DAC, the charge
+   of each opening switch and the delay slope), and a copy of the model
+   carried them. model_match on those copies gave the results in the table
+   below.
+
+   ======  ========  =====  =======  ===========  =====  =============
+   Run     Corner    Mode   Input    Transistors  Model  code_diff_lsb
+   ======  ========  =====  =======  ===========  =====  =============
+   mm_tt1  tt        fast   -0.97 V  16           15     1
+   mm_fh1  fast_hot  fast   +0.97 V  1007         1008   1
+   mm_fh0  fast_hot  slow   +0.97 V  1007         1008   1
+   ======  ========  =====  =======  ===========  =====  =============
+
+   Every other input matches. At fast_hot in fast mode the model's residue
+   at the bit-4 trial is 0.564 mV against its threshold of 0.542 mV (model,
+   parameters of mm_fh1). Without the 22 uV that the injection measurement
+   gives between the plates, the two would be equal within 0.1 uV. The
+   front-end probe fe_fh (transistors), which holds code 1008 and evaluates
+   four times, found only 4.5 uV between the plates from the switches, so
+   the injection run and the probe disagree by about 0.02 LSB, and that
+   decides this case. At fast_hot in slow mode the kickback is half as
+   large (+0.15 mV and -0.16 mV), so the model keeps bit 4 by 0.19 mV. At
+   tt the model rejects bit 4 by 0.28 mV, and the transistors keep it only
+   in the first conversion after reset (section 1.3), so the state that
+   reset leaves in the comparator and the plates is the cause there. Net
+   charge that large-input evaluations leave on the floating plates was not
+   measured, and is the next candidate for the slow-mode case. The row, at
+   most 1 LSB, is met.
+
+   The load searches add about 460 s to every run of the parameter script
+   (mm_fh1), so model_match took about 16 minutes per corner and mode (923 s
+   to 981 s of simulation in mm_tt1, mm_fh1 and mm_fh0). CI runs the
+   parameter script nine times (model_match, model_sndr, logic_bench and
+   the planted fault that reruns model_sndr), so the copies would add about
+   70 CPU minutes to CI and turn no code. The landed model therefore
+   carries the systematic offset and not the kickback, the injected charge
+   or the delay slope, and the three differences stay as recorded here.
 
 8 Physical flow of the logic
 ----------------------------

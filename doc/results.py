@@ -39,6 +39,8 @@ PLACES = {
 }
 COMPARATOR_ROWS = {"comparator_delay", "comparator_offset", "comparator_noise",
                    "comparator_hysteresis"}
+SAMPLER_ROWS = {"sampler_device_v", "sampler_device_soa", "sampler_bulk_soa",
+                "sampler_junction_v"}
 VERDICTS = {"pass": "met", "fail": "missed", "stretch": "met (stretch)"}
 
 
@@ -56,12 +58,24 @@ def rows_of(config):
     return rows
 
 
-def view_of(name):
+def drawn_cells(config):
+    """The cells that carry a layout key, which every bench simulates as
+    their extraction."""
+    with open(os.path.join(ROOT, config), "rb") as handle:
+        data = tomllib.load(handle)
+    return [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
+
+
+def view_of(name, drawn):
     if name in VIEWS:
         return VIEWS[name]
     if name in COMPARATOR_ROWS:
-        return "extracted"
-    return "schematic, comparator extracted"
+        return "extracted" if "comparator" in drawn else "schematic"
+    if name in SAMPLER_ROWS:
+        return "sampler extracted" if "sampler" in drawn else "schematic"
+    if not drawn:
+        return "schematic"
+    return ", ".join(drawn) + " extracted, other blocks schematic"
 
 
 def number(value):
@@ -87,6 +101,7 @@ def table(run):
         for entry in csv.DictReader(handle):
             values.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
 
+    drawn = drawn_cells("signoff/adc.toml")
     lines = []
     for row in rows_of("signoff/adc.toml"):
         name = row["name"]
@@ -113,7 +128,7 @@ def table(run):
                 raise RunMissing(f"no verdict of row {name} in {report_path}")
             verdict = VERDICTS.get(items[name]["status"], items[name]["status"])
         lines.append((row.get("about", name), limit, f"{number(worst)} {unit}".strip() + span,
-                      PLACES.get(name, where), view_of(name), verdict))
+                      PLACES.get(name, where), view_of(name, drawn), verdict))
     return lines
 
 
