@@ -54,8 +54,8 @@ its cause and the fix that is now in the sources.
    and the logic switches, and the median step is 18 ps. The rejections
    come from the truncation error, since a limit of 40 iterations a step in
    place of 10 gave the same counts. Each change below was run on a copy
-   of that deck, or on every corner of the converter benches, against the
-   design of the same day.
+   of that deck, except reltol, which was run on every converter bench at
+   every corner with the sampler and top switch drawn as well.
 
    .. list-table::
       :header-rows: 1
