@@ -107,8 +107,63 @@ its cause and the fix that is now in the sources.
    matches. The extraction adds about 17 fF on each di and latch node and
    40 fF on clk_b, and doubles the delay, which changes when the latch
    fires against the preamp's integration. The specification's 6 mV is
-   met, but the architecture's budget of 3 mV is not, and the cause has
-   not been isolated by a run yet.
+   met, but the architecture's budget of 3 mV is not. Section 3.6 gives
+   the cause.
+
+3.6 Offset split by device group
+   comparator_offset was run at tt in fast mode over 30 samples with the
+   default seeds (1 to 30), with signoff sim, on the schematic (3.02 mV)
+   and on the extraction (5.40 mV). Magic numbers the extracted devices in
+   its own order, so one seed gives each device another draw than in the
+   schematic. A copy of the extraction with its devices in the
+   schematic's order takes the same draws. It gave 4.76 mV, and its 30
+   offsets follow the schematic's with a correlation of 0.96 and a slope
+   of 1.51. The split below was run on that copy and on the schematic.
+
+   Each group's mismatch was removed with mm_ok=0 on copies of both
+   netlists. An instance with mm_ok=0 takes no draw from the generator,
+   which shifts the draws of every instance after it, so each removed
+   instance kept an idle copy with all terminals on vss in its place.
+   With every group removed, the offset was 0 in each of 3 samples. The
+   table gives the sigma with each group removed, and the group's share
+   as the square root of the difference of squares.
+
+   ==========================  ==========  =========  ==========  =========
+   Mismatch removed            Schematic   Share      Extraction  Share
+   ==========================  ==========  =========  ==========  =========
+   none                        3.02 mV                4.76 mV
+   input pair                  2.47 mV     1.74 mV    4.42 mV     1.78 mV
+   output reset (XMPRP/XMPRN)  2.70 mV     1.35 mV    3.85 mV     2.81 mV
+   latch PMOS (XMPLP/XMPLN)    3.02 mV     0          4.77 mV     0
+   latch NMOS (XMNLP/XMNLN)    2.22 mV     2.05 mV    3.28 mV     3.45 mV
+   tails (XMPT0/1, XMNT0/1)    3.02 mV     0.04 mV    4.76 mV     0.21 mV
+   all other devices           3.01 mV     0.23 mV    4.73 mV     0.55 mV
+   ==========================  ==========  =========  ==========  =========
+
+   The input pair's share is the same on both, and the shares of the
+   output reset PMOS and the latch NMOS grow by 1.7 to 2 times, so the
+   gain in front of the latch has fallen. A 5 mV source in series with
+   one gate, without mismatch, shows it directly. It moves the offset by
+   1.24 mV and 1.23 mV at XMPIP1, by 1.13 mV and 1.83 mV at XMPRP, and
+   by 1.78 mV and 3.00 mV at XMNLP (schematic and extraction). The gain
+   from the input to the di nodes, as the output reset sees it, is thus
+   4.4 on the schematic and 2.7 on the extraction.
+
+   The same source at XMNLP on copies of the extraction with part of the
+   wiring capacitance removed finds where the gain goes. Without any
+   wiring it gives 1.79 mV, without the clock wiring 3.10 mV, with the
+   wiring of di alone 2.93 mV, and with that of lat_p and lat_n alone
+   2.40 mV. The di nodes carry about 17 fF of wiring a side against about
+   10 fF of their own devices. Of that, 2.5 fF lay between di_p and di_n,
+   where the two tracks of the split pair ran side by side in the
+   channels of the input quad, and 2.1 fF from each di node to pre_tail,
+   which rises with the common mode. Such capacitance loads the
+   difference of the di nodes but not their common rise, which times the
+   release of the output reset, so the difference at the latch's decision
+   is smaller. These couplings alone give 3.24 mV, and the 12 fF from di
+   to vdd, vss and speed_b alone 2.12 mV. The clock wiring slows every
+   edge but leaves the split as it is. The 5.3 fF between lat_p and lat_n
+   has the same kind of effect on the latch.
 
 4 Power-down
 ------------
