@@ -165,6 +165,77 @@ its cause and the fix that is now in the sources.
    edge but leaves the split as it is. The 5.3 fF between lat_p and lat_n
    has the same kind of effect on the latch.
 
+3.7 Offset and delay of the drawn comparator
+   The drawing now places a vdd shield track between the two tracks of
+   every pair that is split across the axis (di, lat, lat_pb and lat_nb,
+   inp and inn), and each metal4 riser of a pair spans the tracks of both
+   nets. The extraction then has 0.11 fF between di_p and di_n (2.5 fF
+   before), 1.5 fF between lat_p and lat_n (5.3 fF) and 0.34 fF between
+   inp and inn (2.2 fF). The output reset PMOS (XMPRP, XMPRN) is 7u wide
+   instead of 3u. It holds the latch until di has risen further, where
+   the preamp's difference is larger, and its larger area lowers its own
+   mismatch. The remaining sizes recover the delay against the drawn
+   wiring: the clk_b pull-down (XMNCK) is 2.5u, the clk_d pull-up (XMPCD)
+   3u, the fast preamp tail 3u with a 4u mode switch, the fast latch tail
+   4u with a 3u mode switch, and the output inverters are 2u/0.3u and
+   1.5u/2u, skewed towards the decision edge.
+
+   With a 5 mV source at one gate on the reordered extraction, the offset
+   moves by 1.29 mV at XMNLP (3.00 mV before) and 1.34 mV at XMPRP
+   (1.83 mV). The table below gives the figures of the final design, each
+   from signoff sim on the extracted comparator unless it says otherwise.
+
+   ===========================================  ==============  ==============
+   Figure                                       Before          After
+   ===========================================  ==============  ==============
+   offset sigma, tt, 30 samples, seeds 1 to 30  5.40 mV         2.14 mV
+   offset sigma, the same run on the schematic  3.02 mV         2.36 mV
+   delay at 1 mV, fast mode, slow_cold          2.06 ns         1.48 ns
+   delay at 1 mV, fast mode, slow_hot           2.34 ns         1.75 ns
+   noise, fast mode, tt                                         0.331 mV
+   noise, fast mode, slow_cold                                  0.277 mV
+   noise, fast mode, fast_hot                                   0.388 mV
+   noise, slow mode, tt                                         0.265 mV
+   noise, slow mode, slow_cold                                  0.216 mV
+   hysteresis, both modes, tt and fast_hot                      0 mV
+   offset without mismatch, fast mode, tt       0.01 mV         -0.30 mV
+   cell size                                    24.4 x 52.6 um  24.3 x 64.1 um
+   wiring capacitance                           186 fF          233 fF
+   ===========================================  ==============  ==============
+
+   The largest asymmetry left in the extraction is 0.03 fF more between
+   clk_b and di_p than between clk_b and di_n, because the devices right
+   of the axis are placed with swapped contacts and are not mirrored.
+   The falling clk_b puts about 1.2 mV of difference on di before the
+   integration, which is about 0.3 mV at the input. The old drawing had
+   the same 0.03 fF, and its larger coupling from di_n to speed_b
+   happened to cancel it.
+
+   The energy that the comparator and the decision latch draw from vdd in
+   a comparator_delay cycle at tt rose from 506 fJ to 809 fJ (copies of
+   that bench). The wider output reset takes about 90 fJ of the increase
+   and the added wiring about 60 fJ.
+
+   The changes below were tried first on copies of the extraction, with
+   the offset moved by 5 mV at the gate of XMNLP (tt) and the delay at
+   slow_cold. None of them reached the budget alone.
+
+   ============================  =======  =======  ===========================================
+   Change                        XMNLP    Delay    Reason it falls short
+   ============================  =======  =======  ===========================================
+   none (the drawing as it was)  3.00 mV  2.06 ns
+   fast preamp tail 4u           3.35 mV  2.17 ns  lower gm/I of the pair, more load on clk_b
+   fast preamp tail 6u           3.55 mV  2.24 ns  as above
+   latch NMOS 4u/0.5u            5.46 mV  1.89 ns  more latch gm against the same output reset
+   fast latch tail 1u            2.94 mV  2.14 ns  little gain, slower latch
+   shield tracks alone, drawn    2.53 mV  1.94 ns  about 4.1 mV expected, 2.36 ns at slow_hot
+   ============================  =======  =======  ===========================================
+
+   The drawing with shields alone also left 0.47 mV of offset without
+   mismatch, because the two risers of a split pair ended on different
+   tracks and one ran 1 um further beside speed_b. The risers now span
+   the tracks of both nets.
+
 4 Power-down
 ------------
 

@@ -26,14 +26,14 @@ set tie_offset    1.0     ;# tie stubs beyond the outermost diffusion
 # gets its contacts swapped, which mirrors it.
 set devices {
     XMPCK  pmos 2    0.13 clk_b      clk        vdd
-    XMNCK  nmos 1    0.13 clk_b      clk        vss
+    XMNCK  nmos 2.5  0.13 clk_b      clk        vss
     XMPSP  pmos 0.45 0.13 speed_b    speed      vdd
     XMNSP  nmos 0.3  0.13 speed_b    speed      vss
-    XMPCD  pmos 1    0.13 clk_d      clk_b      vdd
+    XMPCD  pmos 3    0.13 clk_d      clk_b      vdd
     XMNCD  nmos 0.5  0.13 clk_d      clk_b      vss
     XMPT0  pmos 0.5  0.5  pre_tail   clk_b      vdd
-    XMPS1  pmos 2    0.13 pre_wide   speed_b    vdd
-    XMPT1  pmos 2    0.5  pre_tail   clk_b      pre_wide
+    XMPS1  pmos 4    0.13 pre_wide   speed_b    vdd
+    XMPT1  pmos 3    0.5  pre_tail   clk_b      pre_wide
     XMPIP1 pmos 2    0.5  di_p       inp        pre_tail
     XMPIP2 pmos 2    0.5  di_p       inp        pre_tail
     XMPIP3 pmos 2    0.5  di_p       inp        pre_tail
@@ -44,23 +44,23 @@ set devices {
     XMPIN4 pmos 2    0.5  di_n       inn        pre_tail
     XMNRP  nmos 0.5  0.13 di_p       clk_b      vss
     XMNRN  nmos 0.5  0.13 di_n       clk_b      vss
-    XMPRP  pmos 3    0.13 lat_p      di_p       vdd
-    XMPRN  pmos 3    0.13 lat_n      di_n       vdd
+    XMPRP  pmos 7    0.13 lat_p      di_p       vdd
+    XMPRN  pmos 7    0.13 lat_n      di_n       vdd
     XMPLP  pmos 1    0.5  lat_p      lat_n      vdd
     XMPLN  pmos 1    0.5  lat_n      lat_p      vdd
     XMNLP  nmos 2    0.5  lat_p      lat_n      latch_tail
     XMNLN  nmos 2    0.5  lat_n      lat_p      latch_tail
     XMNT0  nmos 0.5  0.5  latch_tail clk_d      vss
-    XMNT1  nmos 2    0.5  latch_tail clk_d      latch_wide
-    XMNS1  nmos 2    0.13 latch_wide speed      vss
-    XMPBP1 pmos 0.3  0.13 lat_pb     lat_p      vdd
-    XMNBP1 nmos 0.15 0.13 lat_pb     lat_p      vss
-    XMPBN1 pmos 0.3  0.13 lat_nb     lat_n      vdd
-    XMNBN1 nmos 0.15 0.13 lat_nb     lat_n      vss
-    XMPBP2 pmos 0.6  0.13 outp       lat_pb     vdd
-    XMNBP2 nmos 0.3  0.13 outp       lat_pb     vss
-    XMPBN2 pmos 0.6  0.13 outn       lat_nb     vdd
-    XMNBN2 nmos 0.3  0.13 outn       lat_nb     vss
+    XMNT1  nmos 4    0.5  latch_tail clk_d      latch_wide
+    XMNS1  nmos 3    0.13 latch_wide speed      vss
+    XMPBP1 pmos 2    0.13 lat_pb     lat_p      vdd
+    XMNBP1 nmos 0.3  0.13 lat_pb     lat_p      vss
+    XMPBN1 pmos 2    0.13 lat_nb     lat_n      vdd
+    XMNBN1 nmos 0.3  0.13 lat_nb     lat_n      vss
+    XMPBP2 pmos 1.5  0.13 outp       lat_pb     vdd
+    XMNBP2 nmos 2    0.13 outp       lat_pb     vss
+    XMPBN2 pmos 1.5  0.13 outn       lat_nb     vdd
+    XMNBN2 nmos 2    0.13 outn       lat_nb     vss
 }
 
 # ----------------------------------------------------------------------------
@@ -350,8 +350,11 @@ foreach key [array names terminals] {
             set track_of($key,$member) $chosen
         }
     }
-    # A pair that crosses the axis is split over two tracks, between two
-    # shield tracks of vdd, so that both of its nets have the same neighbours.
+    # A pair that crosses the axis is split over two tracks with a shield
+    # track of vdd on each side of both, so that its nets have the same
+    # neighbours and do not couple to each other. Coupling between di_p and
+    # di_n adds to their differential capacitance only, which lowers the
+    # preamp gain that the latch sees.
     set shields($key) {}
     set next [llength $track_ends]
     foreach block $blocks {
@@ -359,10 +362,12 @@ foreach key [array names terminals] {
         foreach x $riser(vdd) {
             set reach [expr {max($reach, abs($x) + $via_cap)}]
         }
-        lappend shields($key) [list $next $reach] [list [expr {$next + 3}] $reach]
+        foreach index {0 2 4} {
+            lappend shields($key) [list [expr {$next + $index}] $reach]
+        }
         set track_of($key,[lindex $order 0]) [expr {$next + 1}]
-        set track_of($key,[lindex $order 1]) [expr {$next + 2}]
-        incr next 4
+        set track_of($key,[lindex $order 1]) [expr {$next + 3}]
+        incr next 5
     }
     set track_count($key) $next
 }
@@ -496,6 +501,16 @@ foreach net [array names riser] {
         }
         foreach track $tracks {
             draw_via via3 $x $track
+        }
+        # The two nets of a split pair sit on different tracks, so each
+        # riser of a pair spans the tracks of both, which keeps their
+        # lengths and neighbours equal.
+        set other [partner $net]
+        if {$other ne $net} {
+            foreach key $net_parts($other) {
+                lassign [split $key ,] channel part
+                lappend tracks [track_y $channel $part $other]
+            }
         }
         set tracks [lsort -real $tracks]
         draw_column metal4 $x [lindex $tracks 0] [lindex $tracks end]
