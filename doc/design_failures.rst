@@ -169,38 +169,41 @@ its cause and the fix that is now in the sources.
    The drawing now places a vdd shield track between the two tracks of
    every pair that is split across the axis (di, lat, lat_pb and lat_nb,
    inp and inn), and each metal4 riser of a pair spans the tracks of both
-   nets. The extraction then has 0.11 fF between di_p and di_n (2.5 fF
-   before), 1.5 fF between lat_p and lat_n (5.3 fF) and 0.34 fF between
-   inp and inn (2.2 fF). The output reset PMOS (XMPRP, XMPRN) is 7u wide
+   nets. The extraction then has 0.12 fF between di_p and di_n (2.5 fF
+   before), 1.3 fF between lat_p and lat_n (5.3 fF) and 0.36 fF between
+   inp and inn (2.2 fF). The output reset PMOS (XMPRP, XMPRN) is 5u wide
    instead of 3u. It holds the latch until di has risen further, where
    the preamp's difference is larger, and its larger area lowers its own
    mismatch. The remaining sizes recover the delay against the drawn
-   wiring: the clk_b pull-down (XMNCK) is 2.5u, the clk_d pull-up (XMPCD)
-   3u, the fast preamp tail 3u with a 4u mode switch, the fast latch tail
-   4u with a 3u mode switch, and the output inverters are 2u/0.3u and
-   1.5u/2u, skewed towards the decision edge.
+   wiring: the clk_b pull-down (XMNCK) is 1.5u, the clk_d pull-up (XMPCD)
+   2u, the fast preamp tail 3u with a 4u mode switch, the fast latch tail
+   3u, and the output inverters are 1u/0.3u and 0.6u/1u, skewed towards
+   the decision edge.
 
    With a 5 mV source at one gate on the reordered extraction, the offset
-   moves by 1.29 mV at XMNLP (3.00 mV before) and 1.34 mV at XMPRP
+   moves by 1.76 mV at XMNLP (3.00 mV before) and 1.45 mV at XMPRP
    (1.83 mV). The table below gives the figures of the final design, each
    from signoff sim on the extracted comparator unless it says otherwise.
+   The analog power before is that of the datasheet's CI run.
 
    ===========================================  ==============  ==============
    Figure                                       Before          After
    ===========================================  ==============  ==============
-   offset sigma, tt, 30 samples, seeds 1 to 30  5.40 mV         2.14 mV
-   offset sigma, the same run on the schematic  3.02 mV         2.36 mV
-   delay at 1 mV, fast mode, slow_cold          2.06 ns         1.48 ns
-   delay at 1 mV, fast mode, slow_hot           2.34 ns         1.75 ns
-   noise, fast mode, tt                                         0.331 mV
-   noise, fast mode, slow_cold                                  0.277 mV
-   noise, fast mode, fast_hot                                   0.388 mV
-   noise, slow mode, tt                                         0.265 mV
-   noise, slow mode, slow_cold                                  0.216 mV
+   offset sigma, tt, 30 samples, seeds 1 to 30  5.40 mV         3.09 mV
+   offset sigma, the same run on the schematic  3.02 mV         2.50 mV
+   delay at 1 mV, fast mode, slow_cold          2.06 ns         1.58 ns
+   delay at 1 mV, fast mode, slow_hot           2.34 ns         1.83 ns
+   noise, fast mode, tt                                         0.335 mV
+   noise, fast mode, slow_cold                                  0.279 mV
+   noise, fast mode, fast_hot                                   0.392 mV
+   noise, slow mode, tt                                         0.271 mV
+   noise, slow mode, slow_cold                                  0.221 mV
    hysteresis, both modes, tt and fast_hot                      0 mV
-   offset without mismatch, fast mode, tt       0.01 mV         -0.30 mV
-   cell size                                    24.4 x 52.6 um  24.3 x 64.1 um
-   wiring capacitance                           186 fF          233 fF
+   offset without mismatch, fast mode, tt       0.01 mV         -0.35 mV
+   analog power, fast mode, tt (adc_power)      22.4 uW         24.9 uW
+   analog power, slow mode, tt (adc_power)      3.2 uW          3.5 uW
+   cell size                                    24.4 x 52.6 um  24.3 x 59.1 um
+   wiring capacitance                           186 fF          217 fF
    ===========================================  ==============  ==============
 
    The largest asymmetry left in the extraction is 0.03 fF more between
@@ -212,24 +215,27 @@ its cause and the fix that is now in the sources.
    happened to cancel it.
 
    The energy that the comparator and the decision latch draw from vdd in
-   a comparator_delay cycle at tt rose from 506 fJ to 809 fJ (copies of
-   that bench). The wider output reset takes about 90 fJ of the increase
+   a comparator_delay cycle at tt rose from 506 fJ to 649 fJ (copies of
+   that bench). The wider output reset takes about 45 fJ of the increase
    and the added wiring about 60 fJ.
 
    The changes below were tried first on copies of the extraction, with
    the offset moved by 5 mV at the gate of XMNLP (tt) and the delay at
-   slow_cold. None of them reached the budget alone.
+   slow_cold. The last was drawn and met the offset (2.14 mV over the 30
+   samples) and the delay (1.75 ns at slow_hot), but not the analog power
+   budget of 26 uW. None of the others reached the offset budget alone.
 
-   ============================  =======  =======  ===========================================
-   Change                        XMNLP    Delay    Reason it falls short
-   ============================  =======  =======  ===========================================
-   none (the drawing as it was)  3.00 mV  2.06 ns
-   fast preamp tail 4u           3.35 mV  2.17 ns  lower gm/I of the pair, more load on clk_b
-   fast preamp tail 6u           3.55 mV  2.24 ns  as above
-   latch NMOS 4u/0.5u            5.46 mV  1.89 ns  more latch gm against the same output reset
-   fast latch tail 1u            2.94 mV  2.14 ns  little gain, slower latch
-   shield tracks alone, drawn    2.53 mV  1.94 ns  about 4.1 mV expected, 2.36 ns at slow_hot
-   ============================  =======  =======  ===========================================
+   ===============================  =======  =======  ===========================================
+   Change                           XMNLP    Delay    Reason it falls short
+   ===============================  =======  =======  ===========================================
+   none (the drawing as it was)     3.00 mV  2.06 ns
+   fast preamp tail 4u              3.35 mV  2.17 ns  lower gm/I of the pair, more load on clk_b
+   fast preamp tail 6u              3.55 mV  2.24 ns  as above
+   latch NMOS 4u/0.5u               5.46 mV  1.89 ns  more latch gm against the same output reset
+   fast latch tail 1u               2.94 mV  2.14 ns  little gain, slower latch
+   shield tracks alone, drawn       2.53 mV  1.94 ns  about 4.1 mV expected, 2.36 ns at slow_hot
+   shields, output reset 7u, drawn  1.29 mV  1.48 ns  27.5 uW of analog power in fast mode
+   ===============================  =======  =======  ===========================================
 
    The drawing with shields alone also left 0.47 mV of offset without
    mismatch, because the two risers of a split pair ended on different

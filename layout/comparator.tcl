@@ -26,10 +26,10 @@ set tie_offset    1.0     ;# tie stubs beyond the outermost diffusion
 # gets its contacts swapped, which mirrors it.
 set devices {
     XMPCK  pmos 2    0.13 clk_b      clk        vdd
-    XMNCK  nmos 2.5  0.13 clk_b      clk        vss
+    XMNCK  nmos 1.5  0.13 clk_b      clk        vss
     XMPSP  pmos 0.45 0.13 speed_b    speed      vdd
     XMNSP  nmos 0.3  0.13 speed_b    speed      vss
-    XMPCD  pmos 3    0.13 clk_d      clk_b      vdd
+    XMPCD  pmos 2    0.13 clk_d      clk_b      vdd
     XMNCD  nmos 0.5  0.13 clk_d      clk_b      vss
     XMPT0  pmos 0.5  0.5  pre_tail   clk_b      vdd
     XMPS1  pmos 4    0.13 pre_wide   speed_b    vdd
@@ -44,23 +44,23 @@ set devices {
     XMPIN4 pmos 2    0.5  di_n       inn        pre_tail
     XMNRP  nmos 0.5  0.13 di_p       clk_b      vss
     XMNRN  nmos 0.5  0.13 di_n       clk_b      vss
-    XMPRP  pmos 7    0.13 lat_p      di_p       vdd
-    XMPRN  pmos 7    0.13 lat_n      di_n       vdd
+    XMPRP  pmos 5    0.13 lat_p      di_p       vdd
+    XMPRN  pmos 5    0.13 lat_n      di_n       vdd
     XMPLP  pmos 1    0.5  lat_p      lat_n      vdd
     XMPLN  pmos 1    0.5  lat_n      lat_p      vdd
     XMNLP  nmos 2    0.5  lat_p      lat_n      latch_tail
     XMNLN  nmos 2    0.5  lat_n      lat_p      latch_tail
     XMNT0  nmos 0.5  0.5  latch_tail clk_d      vss
-    XMNT1  nmos 4    0.5  latch_tail clk_d      latch_wide
-    XMNS1  nmos 3    0.13 latch_wide speed      vss
-    XMPBP1 pmos 2    0.13 lat_pb     lat_p      vdd
+    XMNT1  nmos 3    0.5  latch_tail clk_d      latch_wide
+    XMNS1  nmos 2    0.13 latch_wide speed      vss
+    XMPBP1 pmos 1    0.13 lat_pb     lat_p      vdd
     XMNBP1 nmos 0.3  0.13 lat_pb     lat_p      vss
-    XMPBN1 pmos 2    0.13 lat_nb     lat_n      vdd
+    XMPBN1 pmos 1    0.13 lat_nb     lat_n      vdd
     XMNBN1 nmos 0.3  0.13 lat_nb     lat_n      vss
-    XMPBP2 pmos 1.5  0.13 outp       lat_pb     vdd
-    XMNBP2 nmos 2    0.13 outp       lat_pb     vss
-    XMPBN2 pmos 1.5  0.13 outn       lat_nb     vdd
-    XMNBN2 nmos 2    0.13 outn       lat_nb     vss
+    XMPBP2 pmos 0.6  0.13 outp       lat_pb     vdd
+    XMNBP2 nmos 1    0.13 outp       lat_pb     vss
+    XMPBN2 pmos 0.6  0.13 outn       lat_nb     vdd
+    XMNBN2 nmos 1    0.13 outn       lat_nb     vss
 }
 
 # ----------------------------------------------------------------------------
