@@ -169,8 +169,140 @@ its cause and the fix that is now in the sources.
    matches. The extraction adds about 17 fF on each di and latch node and
    40 fF on clk_b, and doubles the delay, which changes when the latch
    fires against the preamp's integration. The specification's 6 mV is
-   met, but the architecture's budget of 3 mV is not, and the cause has
-   not been isolated by a run yet.
+   met, but the architecture's budget of 3 mV is not. Section 3.6 gives
+   the cause.
+
+3.6 Offset split by device group
+   comparator_offset was run at tt in fast mode over 30 samples with the
+   default seeds (1 to 30), with signoff sim, on the schematic (3.02 mV)
+   and on the extraction (5.40 mV). Magic numbers the extracted devices in
+   its own order, so one seed gives each device another draw than in the
+   schematic. A copy of the extraction with its devices in the
+   schematic's order takes the same draws. It gave 4.76 mV, and its 30
+   offsets follow the schematic's with a correlation of 0.96 and a slope
+   of 1.51. The split below was run on that copy and on the schematic.
+
+   Each group's mismatch was removed with mm_ok=0 on copies of both
+   netlists. An instance with mm_ok=0 takes no draw from the generator,
+   which shifts the draws of every instance after it, so each removed
+   instance kept an idle copy with all terminals on vss in its place.
+   With every group removed, the offset was 0 in each of 3 samples. The
+   table gives the sigma with each group removed, and the group's share
+   as the square root of the difference of squares.
+
+   ==========================  ==========  =========  ==========  =========
+   Mismatch removed            Schematic   Share      Extraction  Share
+   ==========================  ==========  =========  ==========  =========
+   none                        3.02 mV                4.76 mV
+   input pair                  2.47 mV     1.74 mV    4.42 mV     1.78 mV
+   output reset (XMPRP/XMPRN)  2.70 mV     1.35 mV    3.85 mV     2.81 mV
+   latch PMOS (XMPLP/XMPLN)    3.02 mV     0          4.77 mV     0
+   latch NMOS (XMNLP/XMNLN)    2.22 mV     2.05 mV    3.28 mV     3.45 mV
+   tails (XMPT0/1, XMNT0/1)    3.02 mV     0.04 mV    4.76 mV     0.21 mV
+   all other devices           3.01 mV     0.23 mV    4.73 mV     0.55 mV
+   ==========================  ==========  =========  ==========  =========
+
+   The input pair's share is the same on both, and the shares of the
+   output reset PMOS and the latch NMOS grow by 1.7 to 2 times, so the
+   gain in front of the latch has fallen. A 5 mV source in series with
+   one gate, without mismatch, shows it directly. It moves the offset by
+   1.24 mV and 1.23 mV at XMPIP1, by 1.13 mV and 1.83 mV at XMPRP, and
+   by 1.78 mV and 3.00 mV at XMNLP (schematic and extraction). The gain
+   from the input to the di nodes, as the output reset sees it, is thus
+   4.4 on the schematic and 2.7 on the extraction.
+
+   The same source at XMNLP on copies of the extraction with part of the
+   wiring capacitance removed finds where the gain goes. Without any
+   wiring it gives 1.79 mV, without the clock wiring 3.10 mV, with the
+   wiring of di alone 2.93 mV, and with that of lat_p and lat_n alone
+   2.40 mV. The di nodes carry about 17 fF of wiring a side against about
+   10 fF of their own devices. Of that, 2.5 fF lay between di_p and di_n,
+   where the two tracks of the split pair ran side by side in the
+   channels of the input quad, and 2.1 fF from each di node to pre_tail,
+   which rises with the common mode. Such capacitance loads the
+   difference of the di nodes but not their common rise, which times the
+   release of the output reset, so the difference at the latch's decision
+   is smaller. These couplings alone give 3.24 mV, and the 12 fF from di
+   to vdd, vss and speed_b alone 2.12 mV. The clock wiring slows every
+   edge but leaves the split as it is. The 5.3 fF between lat_p and lat_n
+   has the same kind of effect on the latch.
+
+3.7 Offset and delay of the drawn comparator
+   The drawing now places a vdd shield track between the two tracks of
+   every pair that is split across the axis (di, lat, lat_pb and lat_nb,
+   inp and inn), and each metal4 riser of a pair spans the tracks of both
+   nets. The extraction then has 0.12 fF between di_p and di_n (2.5 fF
+   before), 1.3 fF between lat_p and lat_n (5.3 fF) and 0.36 fF between
+   inp and inn (2.2 fF). The output reset PMOS (XMPRP, XMPRN) is 5u wide
+   instead of 3u. It holds the latch until di has risen further, where
+   the preamp's difference is larger, and its larger area lowers its own
+   mismatch. The remaining sizes recover the delay against the drawn
+   wiring: the clk_b pull-down (XMNCK) is 1.5u, the clk_d pull-up (XMPCD)
+   2u, the fast preamp tail 3u with a 4u mode switch, the fast latch tail
+   3u, and the output inverters are 1u/0.3u and 0.6u/1u, skewed towards
+   the decision edge.
+
+   With a 5 mV source at one gate on the reordered extraction, the offset
+   moves by 1.76 mV at XMNLP (3.00 mV before) and 1.45 mV at XMPRP
+   (1.83 mV). The table below gives the figures of the final design, each
+   from signoff sim on the extracted comparator unless it says otherwise.
+   The analog power before is that of the datasheet's CI run.
+
+   ===========================================  ==============  ==============
+   Figure                                       Before          After
+   ===========================================  ==============  ==============
+   offset sigma, tt, 30 samples, seeds 1 to 30  5.40 mV         3.09 mV
+   offset sigma, the same run on the schematic  3.02 mV         2.50 mV
+   delay at 1 mV, fast mode, slow_cold          2.06 ns         1.58 ns
+   delay at 1 mV, fast mode, slow_hot           2.34 ns         1.83 ns
+   noise, fast mode, tt                                         0.335 mV
+   noise, fast mode, slow_cold                                  0.279 mV
+   noise, fast mode, fast_hot                                   0.392 mV
+   noise, slow mode, tt                                         0.271 mV
+   noise, slow mode, slow_cold                                  0.221 mV
+   hysteresis, both modes, tt and fast_hot                      0 mV
+   offset without mismatch, fast mode, tt       0.01 mV         -0.35 mV
+   analog power, fast mode, tt (adc_power)      22.4 uW         24.9 uW
+   analog power, slow mode, tt (adc_power)      3.2 uW          3.5 uW
+   cell size                                    24.4 x 52.6 um  24.3 x 59.1 um
+   wiring capacitance                           186 fF          217 fF
+   ===========================================  ==============  ==============
+
+   The largest asymmetry left in the extraction is 0.03 fF more between
+   clk_b and di_p than between clk_b and di_n, because the devices right
+   of the axis are placed with swapped contacts and are not mirrored.
+   The falling clk_b puts about 1.2 mV of difference on di before the
+   integration, which is about 0.3 mV at the input. The old drawing had
+   the same 0.03 fF, and its larger coupling from di_n to speed_b
+   happened to cancel it.
+
+   The energy that the comparator and the decision latch draw from vdd in
+   a comparator_delay cycle at tt rose from 506 fJ to 649 fJ (copies of
+   that bench). The wider output reset takes about 45 fJ of the increase
+   and the added wiring about 60 fJ.
+
+   The changes below were tried first on copies of the extraction, with
+   the offset moved by 5 mV at the gate of XMNLP (tt) and the delay at
+   slow_cold. The last was drawn and met the offset (2.14 mV over the 30
+   samples) and the delay (1.75 ns at slow_hot), but not the analog power
+   budget of 26 uW. None of the others reached the offset budget alone.
+
+   ===============================  =======  =======  ===========================================
+   Change                           XMNLP    Delay    Reason it falls short
+   ===============================  =======  =======  ===========================================
+   none (the drawing as it was)     3.00 mV  2.06 ns
+   fast preamp tail 4u              3.35 mV  2.17 ns  lower gm/I of the pair, more load on clk_b
+   fast preamp tail 6u              3.55 mV  2.24 ns  as above
+   latch NMOS 4u/0.5u               5.46 mV  1.89 ns  more latch gm against the same output reset
+   fast latch tail 1u               2.94 mV  2.14 ns  little gain, slower latch
+   shield tracks alone, drawn       2.53 mV  1.94 ns  about 4.1 mV expected, 2.36 ns at slow_hot
+   shields, output reset 7u, drawn  1.29 mV  1.48 ns  27.5 uW of analog power in fast mode
+   ===============================  =======  =======  ===========================================
+
+   The drawing with shields alone also left 0.47 mV of offset without
+   mismatch, because the two risers of a split pair ended on different
+   tracks and one ran 1 um further beside speed_b. The risers now span
+   the tracks of both nets.
 
 4 Power-down
 ------------
