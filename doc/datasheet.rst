@@ -174,9 +174,10 @@ the devices it takes.
 4.2 Results
 ~~~~~~~~~~~
 
-Every figure below comes from the CI run of this revision (``.ci/run`` on a
-clean clone, ``signoff run`` on each configuration in signoff/). The comparator is simulated from
-its extracted layout (Magic, wiring capacitance) in every transistor bench,
+Every figure below comes from the CI run at e1e87dc (``.ci/run`` on a
+clean clone, ``signoff run`` on each configuration in signoff/). The
+comparator, the sampler and the top switch are simulated from their
+extracted layouts (Magic, wiring capacitance) in every transistor bench,
 and every other analog block from its schematic with junction areas and
 estimated wire loads. The whole converter runs its logic in Icarus through
 d_cosim, and logic_wake runs the synthesised logic on the kit's cells. The
@@ -191,13 +192,20 @@ has no periodic noise analysis.
 The table above is written by doc/results.py, and the figures of sections
 4.2 and 8 by doc/plots.py, both from the records of the CI run.
 
-The sampler's device voltage misses its own row at fast_hot, and is
-printed as unmet after three recorded attempts (Design failures,
-section 5.4). Every other row is met.
+The sampler's device voltage misses the project's own aim of 1.32 V at
+fast_hot (1.41 V) and is printed as unmet after three recorded attempts
+(Design failures, section 5.4). Its row reads "error" in this run because
+its out_of_reach key named the attempts in words instead of the record
+files that signoff reads; the records are now in records/out_of_reach/.
+The rows at the kit's safe operating limit of 1.6 V are met at every
+corner. Every other row is met.
 
 The figure below shows the code error of the eight DC inputs at tt in both
-modes (adc_dc, the CI run). The one error of 1 LSB is the first conversion at
--0.97 V in fast mode (Design failures, section 1.3).
+modes (adc_dc, the CI run). The first input (-0.97 V) reads 1 LSB from
+ideal in both modes, and -0.71 V and -0.43 V do in fast mode, each within
+the 2 LSB of the row. The redrawn comparator's threshold without mismatch
+is -0.35 mV at tt in fast mode, about 0.3 LSB at the input (Design
+failures, sections 1.3 and 3.7).
 
 .. image:: dc_code_error.png
 
@@ -276,6 +284,31 @@ en rises a quarter period ahead of a rising clock edge.
      - 15 T + t_logic, about 5.01 us
      - 4.75 us
 
+At a wake the header of logic_switch turns on and charges vdd_logic with
+its decoupling from vdd within a few nanoseconds, before en_logic rises and
+before the logic takes any clock, so the inrush is the same in both modes.
+The peak current and the charge drawn from vdd over that time are given in
+the table below, from logic_wake in fast mode at each corner (the CI run,
+schematic, logic as synthesised kit cells). The supply's decoupling must
+deliver this charge with the droop that the rest of the chip allows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Corner
+     - Peak current from vdd
+     - Charge from vdd
+   * - tt
+     - 12.7 mA
+     - 33.3 pC
+   * - slow_cold
+     - 9.1 mA
+     - 26.5 pC
+   * - fast_hot
+     - 16.4 mA
+     - 40.8 pC
+
 6 Power
 -------
 
@@ -294,19 +327,19 @@ sum of the three currents with en low and clk running (adc_powerdown).
      - Limit
      - Corner
    * - Fast mode, 2 MS/s
-     - 22.36 µW
+     - 26.13 µW
      - 45 µW
      - tt
    * - Slow mode, 250 kS/s
-     - 3.20 µW
+     - 3.70 µW
      - 8 µW (stretch)
      - tt
    * - Power-down, fast mode clock running
-     - 0.468 µA
+     - 0.503 µA
      - 1 µA
      - fast_hot
    * - Power-down, slow mode clock running
-     - 0.380 µA
+     - 0.399 µA
      - 1 µA
      - fast_hot
 
@@ -316,21 +349,30 @@ draw 0.082 µA, almost all of it the header's own leakage, which the
 figure above already contains because the header is a transistor in both
 benches.
 
-7 Comparator layout
--------------------
+7 Layout
+--------
 
-The comparator core with both tails is drawn by layout/comparator.tcl in
-Magic from the kit's device generators. The input pair is a
-common-centroid quad of four fingers a side, the tails lie on the axis of
-symmetry, and a substrate tie ring surrounds the core. The cell is
-24.4 µm by 52.6 µm (1286 µm²). The figure below is drawn from the GDS by
-layout/plot.py.
+Three blocks are drawn in Magic from the kit's device generators, each by
+one script in layout/ with the procedures for placing a device and wiring
+a channel in layout/draw.tcl. Every transistor bench simulates their
+extraction with wiring capacitance. Each drawn block has its own sign-off
+configuration, which runs DRC in the kit's KLayout deck, LVS with Magic
+and Netgen, the extraction and one row on that block alone, and
+layout/rules.py measures LU.b and the wide-metal spacing of every cell. The
+figures below are drawn from the GDS by layout/plot.py.
+
+7.1 Comparator
+~~~~~~~~~~~~~~
+
+The comparator core with both tails is drawn by layout/comparator.tcl. The
+input pair is a common-centroid quad of four fingers a side, the tails lie
+on the axis of symmetry, and a substrate tie ring surrounds the core. The
+cell is 24.3 µm by 59.1 µm (1438 µm²), with 217 fF of wiring capacitance in its extraction.
 
 .. image:: comparator_layout.png
 
-The checks of the drawn cell are given in the table below, from the run of
-signoff/comparator.toml in the CI run and from layout/rules.py in the same CI
-run.
+The checks of the drawn comparator are given in the table below, from the
+run of signoff/comparator.toml and from layout/rules.py in the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -343,15 +385,79 @@ run.
    * - LVS, Magic extraction against the schematic in Netgen
      - match
    * - Delay at 1 mV, fast mode, extracted, worst corner
-     - 2.062 ns at slow_cold (at most 3 ns)
-   * - Wiring capacitance of the extraction
-     - 186 fF
+     - 1.83 ns at slow_hot, 1.58 ns at slow_cold (at most 3 ns)
    * - N+ outside a well within 20 µm of a substrate tie (LU.b)
-     - worst 11.4 µm
+     - RULES PASS
    * - Wide-metal spacing (Metal1 to Metal5, TopMetal2)
      - no violation
    * - Centroids of the inp and inn fingers
      - 0 µm apart
+
+7.2 Sampler
+~~~~~~~~~~~
+
+One sampler cell of one side is drawn by layout/sampler.tcl and instanced
+on each side. The eleven gates lie in bit order along the vin line, and
+the bootstrap circuit with its 16 µm capacitor sits at the b10 end. The
+NMOS whose gate or drain is on the boosted node (the eleven bit gates,
+XMNBC, XMNIN and XMNFL) stand in one p-well on cap_bot, isolated from the
+substrate by a deep n-well whose ring is tied to vdd, so their bulk
+follows vin while they sample and VGB stays near the bootstrap voltage.
+The cell is 78.0 µm by 20.7 µm (1615 µm²).
+
+.. image:: sampler_layout.png
+
+The checks of the drawn sampler are given in the table below, from the run
+of signoff/sampler.toml and from layout/rules.py in the CI run. The tracking
+time constant is that of the MSB gate into its array at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck
+     - 0 errors
+   * - LVS, Magic extraction against the schematic in Netgen
+     - match
+   * - Tracking time constant at mid-scale, slow_cold, extracted
+     - 0.131 ns (at most 0.8 ns)
+   * - Its change over 0 V to 1.0 V, slow_cold, extracted
+     - 0.033 ns (at most 0.3 ns)
+   * - N+ outside a well within 20 µm of a substrate tie (LU.b)
+     - RULES PASS
+
+The kit's model of the isolated well's junctions (isolbox, about 0.17 pF
+from cap_bot to vdd) is not in the schematic, because the sign-off tool
+takes no isolbox in a schematic. A copy of the sampler with it, run by
+hand, moved sampler_stress and the tracking time constant by at most 2%
+(Design failures, section 5.5). The item stays in signoff/pending.
+
+7.3 Top switch
+~~~~~~~~~~~~~~
+
+The two top switches are drawn by layout/top_switch.tcl, mirrored about
+one vcm line inside a substrate tie ring. The cell is 6.1 µm by 7.5 µm.
+
+.. image:: top_switch_layout.png
+
+The checks of the drawn top switch are given in the table below, from the
+run of signoff/top_switch.toml in the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck
+     - 0 errors
+   * - LVS, Magic extraction against the schematic in Netgen
+     - match
+   * - Top-plate error at the end of sampling after a -0.97 V to +0.97 V
+       reversal, worst corner (at most 0.25 LSB)
+     - 4.0e-05 LSB at slow_cold
 
 8 Model
 -------
@@ -539,11 +645,10 @@ flow/synth.tcl (115 cells).
 
 The shortest bench of each block was run once at the four crossings that
 the ranges of section 3 allow, with ``make crossings`` (configuration
-crossings/adc.toml, outside CI), with the comparator extracted and the
+crossings/adc.toml, outside CI) on the sources of the CI run at e1e87dc,
+with the comparator, the sampler and the top switch extracted and the
 other blocks as schematics. The crossings are given in the first table
 below, and every judged figure, in fast mode unless named, in the second.
-These runs were made on the netlists of the previous revision, whose
-analog blocks are those of this one.
 
 .. list-table::
    :header-rows: 1
@@ -644,8 +749,10 @@ analog blocks are those of this one.
 ~~~~~~~~~~~~~
 
 ``make mismatch`` runs adc_dc at tt in fast mode on five fixed mismatch
-samples (configuration mismatch/adc.toml, outside CI, previous revision's
-netlists), with the comparator extracted. The offset is the mean code
+samples (configuration mismatch/adc.toml, outside CI). The figures below
+come from an earlier revision's netlists, with the comparator drawn before
+its offset fix and the other blocks as schematics, and were not run
+again. The offset is the mean code
 error of the eight inputs, and the rest is the largest error once that
 offset is removed. The results are given in the table below.
 
@@ -679,8 +786,8 @@ is provided, so every offset stays in the codes.
 11 Open items
 -------------
 
-The items that stay open after the CI run are given in the table below.
-Each is printed by CI from signoff/pending.
+The items that stay open after the CI run at e1e87dc are given in the
+table below. Each is printed by CI from signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -688,17 +795,31 @@ Each is printed by CI from signoff/pending.
 
    * - Item
      - Status
-   * - Sampler device voltage
-     - 1.411 V at fast_hot against the project's own limit of 1.32 V.
-       Three attempts are recorded in Design failures, section 5.4, the
-       best with 1.384 V in a copy of the bench. At vdd = 1.32 V any
-       rail-to-rail edge overshoots the limit.
+   * - Sampler device voltage, project aim
+     - 1.41 V at fast_hot against the project's own aim of 1.32 V, printed
+       as unmet after three recorded attempts, the best with 1.384 V in a
+       copy of the bench (Design failures, section 5.4). The rows at the
+       kit's 1.6 V limit are met at every corner.
    * - Planted fault latch_tail_clk
-     - Missed. With the comparator's latch tail on clk instead of clk_d the
-       drawn comparator still decides within 1.05 ns at slow_cold, so the
-       delay row does not fail. Only the layout-versus-schematic match
+     - Missed. The patch changes the schematic, and the delay row simulates
+       the unchanged extraction. Only the layout-versus-schematic match
        shows the change.
+   * - CI time
+     - 189.6 CPU minutes and 1969 s of wall time on 8 cores, against 150
+       CPU minutes and 30 minutes (Design failures, section 1.4).
+   * - Model agreement at 0 LSB
+     - 1 LSB in five of six cases, the row of 1 LSB met (Design failures,
+       section 7.4).
+   * - Analog power budget, fast mode
+     - 26.13 µW at tt against the architecture's 26 µW, within the
+       specification's 45 µW.
+   * - Junctions of the sampler's isolated well
+     - Not in the signed-off netlists, because the sign-off tool takes no
+       isolbox in a schematic. A copy with them moved the sampler's figures
+       by at most 2%.
+   * - Parts not built
+     - The capacitor arrays, the five DAC driver cells and the decision
+       latch are not drawn, and the self-timed mode is not built.
 
-``signoff run --release`` on each configuration, run once after the CI run
-in its clone, ended SIGNOFF FAIL on these two items alone, so no release
-is cut.
+``signoff run --release`` was not run on this revision, and no release is
+cut.

@@ -283,3 +283,183 @@ schematic with the extracted comparator unless the row says otherwise.
      - en_logic comes from a delay only.
      - logic_wake (margin)
      - as B2
+
+4 Review of the model, flow and datasheet landing
+-------------------------------------------------
+
+The landing with the drawn comparator, the model and the logic's flow was
+reviewed by reading its sources and records and by a CI run on a clean
+clone. The table below gives each finding, its fix and the run that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - M1
+     - comparator_offset at tt, 30 samples. The offset sigma is 5.40 mV on
+       the extraction against 3.19 mV on the schematic, with a 6 mV limit
+       and a 4 mV budget, and the cause is not known.
+     - high
+     - A vdd shield track between the two tracks of every pair split
+       across the axis, risers that span both nets, a 5u output reset,
+       and the clock drivers, tails and output inverters resized for the
+       drawn wiring (Design failures, sections 3.6 and 3.7).
+     - comparator_offset (30 samples, tt, extracted) in CI, the split by
+       device group in Design failures, section 3.6
+     - The split found the input pair's share equal on the schematic and
+       the extraction (1.74 and 1.78 mV) and the shares of the output
+       reset and latch NMOS 1.7 to 2 times larger on the extraction,
+       because wiring between di_p and di_n lowered the gain before the
+       latch. After the fix 3.09 mV extracted and 2.50 mV on the
+       schematic, delay 1.58 ns at slow_cold and 1.83 ns at slow_hot, noise
+       at most 0.392 mV, hysteresis 0 mV (CI run at e1e87dc)
+   * - M2
+     - model_match at tt in fast mode and at fast_hot in both modes differs
+       by 1 LSB, each at a residue of half an LSB.
+     - medium
+     - The model takes the comparator's threshold without mismatch at its
+       corner, from both latch states. Kickback through the drivers, the
+       charge of the opening top switches and the input-dependent delay
+       were measured and carried in a copy of the model.
+     - model_match at every corner in both modes
+     - The copy still differed by 1 LSB in the three cases and added about
+       70 CPU minutes to CI, so it did not land (Design failures, section
+       7.4). In the CI run at e1e87dc, 1 LSB at tt in both modes, at slow_cold
+       in fast mode and at fast_hot in both modes, and 0 LSB at slow_cold
+       in slow mode; the row is met and the aim of 0 LSB is not
+   * - M3
+     - .ci/run with the system's python3 first on PATH stops at pip
+       (externally managed environment).
+     - medium
+     - NumPy and pytest go into a virtual environment under build/, which
+       the Makefile puts first on PATH for every recipe.
+     - .ci/run on a clean clone with an empty HOME
+     - CI run at e1e87dc with the distribution's python3 (3.13) first on
+       PATH: exit 0. The set-up and the tests with the usual python3
+       first: make venv and make test passed (99 tests) on a clean clone
+       with an empty HOME; the whole CI was not run a second time
+   * - M4
+     - The sampler's own 1.32 V row is stricter than the kit and was missed
+       at 1.41 V after three attempts.
+     - low
+     - The 1.32 V row carries its three attempts as out of reach and stays
+       printed. Rows at the kit's 1.6 V limit were added for VGS, VGD and
+       VDS and for the bulk terms. The bulk row then failed at 2.115 V
+       (bootstrapped NMOS on the substrate), and those NMOS now stand in an
+       isolated p-well on cap_bot (Design failures, section 5.5).
+     - sampler_stress at every corner (sampler_device_soa,
+       sampler_bulk_soa, sampler_junction_v), extracted sampler
+     - 1.41 V against the kit's 1.6 V for both rows at fast_hot, junction
+       bias at most 0.235 V (CI run at e1e87dc). At the four crossings at
+       most 1.427 V (make crossings). The 1.32 V row stays printed as
+       unmet at 1.41 V
+   * - M5
+     - The logic's inrush at a wake is not printed, the README calls the
+       project's sampler_device_v a locked row, and the planted fault
+       latch_tail_clk is near harmless by design.
+     - low
+     - logic_wake prints the peak current and charge from vdd at a wake at
+       every corner, and the datasheet gives them beside the wake latency.
+       The README names sampler_device_v as the project's own row.
+       latch_tail_clk stays a listed miss.
+     - logic_wake (wake_peak_ma, wake_charge_pc)
+     - Inrush at a wake 12.7 mA and 33.3 pC at tt, 9.1 mA and 26.5 pC at
+       slow_cold, 16.4 mA and 40.8 pC at fast_hot (CI run at e1e87dc).
+       latch_tail_clk missed in the same run
+
+5 Review of revision 3
+----------------------
+
+Revision 3 adds a self-timed mode and draws every block of the conversion
+path. It was reviewed against the specification and the landed design with
+short single-block runs. The table below gives each finding and the run
+that covers it. The sampler and the top switch are drawn and their rows
+run. The drawn arrays, drivers and decision latch, and the self-timed mode,
+are not built yet, so the runs that cover their findings have not been
+made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R3-1
+     - A 1.14 um DAC unit is below the kit's smallest MIM area (MIM.f), and
+       the kit's Magic generator draws no MIM below 2.0 um.
+     - high
+     - Units of 1.15 um square, painted by the script, with the array's
+       netlist written again for that size. The attenuation capacitor in
+       pieces of at most 30 um.
+     - DRC and LVS of the drawn array's configuration
+     - not yet run: the arrays are not drawn
+   * - R3-2
+     - The drawn array raises alpha to about 0.566, and the top-plate floor
+       at full scale falls below 0 V at the crossing ss, -25 C, 1.32 V.
+     - medium
+     - The attenuation capacitor sized from the extracted unit and
+       top-plate capacitance, so that alpha stays at most 0.555.
+     - top_floor on the extracted arrays at every corner and at that
+       crossing
+     - not yet run: the arrays are not drawn. top_floor on the schematic
+       arrays with the drawn sampler and top switch: at least 7.98 mV at the corners (CI run at e1e87dc) and 2.96 mV at
+       ss, -25 C, 1.32 V (make crossings)
+   * - R3-3
+     - The td delay does not recover between bit cycles, so ten cycles take
+       244 ns at slow_cold, at 0.47 pJ a cycle.
+     - high
+     - A td one-shot that resets within the shortest low time of clk_bit,
+       at most 0.1 pJ a bit cycle.
+     - the bit_timer bench over 11 cycles at every corner, adc_power in
+       self-timed mode
+     - not yet run: the self-timed mode is not built
+   * - R3-4
+     - td leaves out the MSB cycle's sampling chain and shortens at
+       1.32 V, about 3 LSB short at the crossing ss, -25 C, 1.32 V.
+     - medium
+     - td covers the MSB cycle and is sized at the worse of slow_cold and
+       that crossing, or runs from vref.
+     - msb_settle at every corner and at that crossing
+     - not yet run: the self-timed mode is not built
+   * - R3-5
+     - CI took 1,947 s on 8 cores and about 185 CPU minutes, and revision 3
+       adds runs and drawn blocks to every converter run.
+     - medium
+     - A budget of 150 CPU minutes, a CI-time line for each addition, and
+       speed-ups of the converter decks that change no result.
+     - the run times table of the README, from the run folders of the CI
+       run
+     - 189.6 CPU minutes and 1969 s of wall time in the CI run at
+       e1e87dc, so both aims are missed with the sampler and top switch
+       drawn. The speed-ups that were tried either failed a run or moved a
+       figure (Design failures, section 1.4), and the item stays open
+   * - R3-6
+     - The ready margin was judged at the logic's port, ahead of two gates
+       and the flip-flops' set-up time.
+     - low
+     - The bit_timer bench measures the lead of cmp at the logic's ports,
+       and the flow takes it as the input delay of cmp.
+     - the bit_timer bench and the flow's setup slack
+     - not yet run: the self-timed mode is not built
+   * - R3-7
+     - dac_driver is one subcircuit with a scale parameter, so drawn cells
+       of scales 2 to 16 fail LVS. A 200 ns conversion budget left nothing
+       for the host's set-up. The first self-timed conversion begins at the
+       fourth falling edge of clk.
+     - low
+     - Five driver subcircuits, a 180 ns conversion budget, and the
+       datasheet's self-timed timing from the fourth edge.
+     - LVS of the drawn drivers, the self-timed conversion time row
+     - not yet run: the drivers are not drawn and the self-timed mode is
+       not built

@@ -61,7 +61,7 @@ def plot_dc(run, output):
     axes.set_xlabel("Differential input (V)")
     axes.set_ylabel("Code error (LSB)")
     axes.set_ylim(-3, 3)
-    axes.set_title("adc_dc, tt, extracted comparator")
+    axes.set_title("adc_dc, tt, drawn blocks extracted")
     axes.legend(loc="lower right")
     fig.tight_layout()
     fig.savefig(output)

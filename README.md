@@ -31,46 +31,62 @@ The N side mirrors the P side.
                                           └── AND cells (on vdd) ── code[9:0], valid
 ```
 
-The comparator is drawn in Magic (layout/comparator.tcl) and every bench
-simulates its extraction with wiring capacitance. The other blocks are
-simulated as their schematics. The picture below shows the drawn
-comparator (24.4 um by 52.6 um). Its input pair is a common-centroid quad
-of four fingers a side, with the tails on the axis and a substrate tie
-ring around it. doc/comparator_layout.png is written by layout/plot.py
-(`make plot`).
+Three blocks are drawn in Magic from the kit's device generators, one
+short script each in layout/ with the shared procedures in layout/draw.tcl,
+and every bench simulates their extraction with wiring capacitance: the
+comparator, the sampler and the top switch. The capacitor arrays, the DAC
+drivers, the decision latch, phase_gen and logic_switch are simulated as
+their schematics. The pictures below are written by layout/plot.py from
+the GDS (`make plot`).
+
+The comparator (24.4 um by 52.6 um) has a common-centroid quad of four
+input fingers a side, the tails on the axis and a substrate tie ring.
 
 ![Drawn comparator](doc/comparator_layout.png)
 
+The sampler of one side (78.0 um by 20.7 um, instanced on both sides)
+places the eleven gates in bit order along the vin line and the bootstrap
+circuit with its capacitor at the b10 end. The NMOS on the boosted gate
+node stand in one isolated p-well on cap_bot.
+
+![Drawn sampler](doc/sampler_layout.png)
+
+The top switch (6.1 um by 7.5 um) holds the two switches mirrored about
+one vcm line inside a substrate tie ring.
+
+![Drawn top switch](doc/top_switch_layout.png)
+
 ## 2 Results
 
-Every figure below comes from the CI run at fc4b6f7 (`.ci/run` on a clean
-clone with an empty HOME, `signoff run` on signoff/adc.toml and
-signoff/comparator.toml), which exited 0 in 1794 s (29.9 minutes) of wall
-time on 8 cores. The comparator is simulated from its extracted layout
-(Magic, wiring capacitance) in every transistor bench, and every other
-analog block from its schematic. The whole converter runs its logic in
-Icarus through d_cosim, and logic_wake runs the synthesised logic on the
-kit's cells. The model rows run the timed real-number model with
-parameters from transistor runs of the blocks at the same corner. The
+Every figure below comes from the CI run at e1e87dc (`.ci/run` on a clean
+clone with an empty HOME and the distribution's python3 first on PATH,
+`signoff run` on every configuration in signoff/), which exited 0 in
+1969 s (32.8 minutes) of wall time on 8 cores and took 189.6 CPU minutes.
+The comparator, the sampler and the top switch are simulated from their
+extracted layouts (Magic, wiring capacitance) in every transistor bench,
+and every other analog block from its schematic. The whole converter runs
+its logic in Icarus through d_cosim, and logic_wake runs the synthesised
+logic on the kit's cells. The model rows run the timed real-number model
+with parameters from transistor runs of the blocks at the same corner. The
 limits are the specification's, and rows whose text is not are the
-project's own. The table below is written by doc/results.py from the run's
-records (report.json and spec/values.csv); signoff labels every netlist it
-simulates as a schematic, and the View column names the netlists that were
-actually run.
+project's own, in signoff/adc.toml. The table below is written by
+doc/results.py from the run's records (report.json and spec/values.csv);
+signoff labels every netlist it simulates as a schematic, and the View
+column names the netlists that were actually run.
 
-<!-- written by doc/results.py from the CI run at fc4b6f7 -->
+<!-- written by doc/results.py from the CI run at e1e87dc -->
 | Row | Limit | Result | Worst at | View | Status |
 | --- | --- | --- | --- | --- | --- |
-| Comparator delay at 1 mV, fast mode, worst corner, extracted | at most 3 ns | 2.06 ns (1.19 to 2.06) | slow_cold speed=1 | extracted | met |
-| Comparator offset sigma, fixed-seed mismatch, extracted | at most 6 mV | 5.4 mV | tt, sigma of 30 samples | extracted | met |
-| Comparator input-referred noise, rms, estimate from .noise over the preamp integration window | at most 0.5 mV | 0.4 mV (0.24 to 0.4) | fast_hot speed=1 | extracted | met (stretch) |
-| Transistors at typical, both modes, 8 DC inputs across the range, worst code error | at most 2 LSB | 1 LSB (0 to 1) | tt speed=1 | schematic, comparator extracted | met |
-| Transistors at every corner, both modes, worst error of the first four conversions after enable | at most 3 LSB | 1 LSB (0 to 1) | tt speed=1 | schematic, comparator extracted | met |
-| Analog power including reference current, fast mode at 2 MS/s, schematic | at most 45 uW | 22.4 uW | tt speed=1 | schematic, comparator extracted | met |
-| Analog power including reference current, slow mode at 250 kS/s, schematic | at most 8 uW | 3.2 uW | tt speed=0 | schematic, comparator extracted | met (stretch) |
-| Power-down current of the whole IP, logic included, clock running, fast corner, 1.32 V, 85 C, schematic | at most 1 uA | 0.468 uA (0.38 to 0.468) | fast_hot speed=1 | schematic, comparator extracted | met |
+| Comparator delay at 1 mV, fast mode, worst corner, extracted | at most 3 ns | 1.58 ns (0.965 to 1.58) | slow_cold speed=1 | extracted | met |
+| Comparator offset sigma, fixed-seed mismatch, extracted | at most 6 mV | 3.09 mV | tt, sigma of 30 samples | extracted | met |
+| Comparator input-referred noise, rms, estimate from .noise over the preamp integration window | at most 0.5 mV | 0.392 mV (0.221 to 0.392) | fast_hot speed=1 | extracted | met (stretch) |
+| Transistors at typical, both modes, 8 DC inputs across the range, worst code error | at most 2 LSB | 1 LSB (1 to 1) | tt speed=0 | comparator, top_switch, sampler extracted, other blocks schematic | met |
+| Transistors at every corner, both modes, worst error of the first four conversions after enable | at most 3 LSB | 1 LSB (0 to 1) | tt speed=0 | comparator, top_switch, sampler extracted, other blocks schematic | met |
+| Analog power including reference current, fast mode at 2 MS/s, schematic | at most 45 uW | 26.1 uW | tt speed=1 | comparator, top_switch, sampler extracted, other blocks schematic | met |
+| Analog power including reference current, slow mode at 250 kS/s, schematic | at most 8 uW | 3.7 uW | tt speed=0 | comparator, top_switch, sampler extracted, other blocks schematic | met (stretch) |
+| Power-down current of the whole IP, logic included, clock running, fast corner, 1.32 V, 85 C, schematic | at most 1 uA | 0.503 uA (0.399 to 0.503) | fast_hot speed=1 | comparator, top_switch, sampler extracted, other blocks schematic | met |
 | Model SNDR, fast mode, near-Nyquist sine, slow corner, parameters from that corner's block runs | at least 55 dB | 58.8 dB | slow_cold speed=1 | model, parameters from transistor runs | met |
-| Largest code difference between the model and the transistors on the 8 DC inputs | at most 1 LSB | 1 LSB (0 to 1) | tt speed=1 | model and transistors | met |
+| Largest code difference between the model and the transistors on the 8 DC inputs | at most 1 LSB | 1 LSB (0 to 1) | tt speed=0 | model and transistors | met |
 | Failed checks of the self-checking bench around the model | at most 0 | 0 | no corner | model and RTL in Icarus | met |
 | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 | no corner | RTL in Icarus | met |
 | Violations of the routed SAR logic in the sg13g2_stdcell OpenROAD flow | at most 0 | 0 | routed block | routed layout | met |
@@ -78,143 +94,170 @@ actually run.
 | Setup slack of the routed SAR logic at the fast corner with a 5% derate | at least 0 ns | 2.2 ns | fast Liberty | routed layout | met |
 | Hold slack of the routed SAR logic at the slow corner with a 5% derate | at least 0 ns | 0.363 ns | slow Liberty | routed layout | met |
 | Hold slack of the routed SAR logic at the fast corner with a 5% derate | at least 0 ns | 0.124 ns | fast Liberty | routed layout | met |
+| Code error of the conversion after a wake from power-down, both modes | at most 3 LSB | 1 LSB (1 to 1) | fast_hot speed=0 | comparator, top_switch, sampler extracted, other blocks schematic | met |
+| Time from vdd_logic within 10% of vdd to en_logic rising, after a wake | at least 0 ns | 2.61 ns (2.61 to 3.17) | tt speed=1 | comparator, top_switch, sampler extracted, other blocks schematic | met |
+| Largest droop of vdd_logic below vdd from en_logic rising to the first valid | at most 30 mV | 22.1 mV (12 to 22.1) | fast_hot speed=1 | comparator, top_switch, sampler extracted, other blocks schematic | met |
+| Bits of sample, cmp_en, dac_p, code and valid that differ from the expected first conversion after a wake | at most 0 | 0 (0 to 0) | tt speed=1 | comparator, top_switch, sampler extracted, other blocks schematic | met |
 | Half the threshold shift between the two starting states of the decision latch, 0.1 LSB at the comparator (alpha 0.555) | at most 0.108 mV | 0 mV (0 to 0) | tt speed=0 | extracted | met |
-| Top-plate error after a -0.97 V to +0.97 V reversal, end of a fast-mode sampling phase | at most 0.25 LSB | 5.9e-05 LSB (2.9e-09 to 5.9e-05) | fast_hot | schematic, comparator extracted | met |
-| Largest \|vgs\|, \|vgd\| or \|vds\| of any sampler device over sample and hold cycles, 0 V and 1.0 V inputs | at most 1.32 V | 1.41 V (1.16 to 1.41) | fast_hot | schematic, comparator extracted | missed |
-| Largest forward bias of any sampler source or drain junction over sample and hold cycles | at most 0.3 V | 0.23 V (0.191 to 0.23) | fast_hot | schematic, comparator extracted | met |
-| Lowest top-plate voltage from the opening of the top switches through the MSB decision, +-1.0 V inputs | at least 0 mV | 7.65 mV (7.65 to 12) | tt speed=0 | schematic, comparator extracted | met |
-| Code error of the conversion after a wake from power-down, both modes | at most 3 LSB | 0 LSB (0 to 0) | fast_hot speed=0 | schematic, comparator extracted | met |
-| Time from vdd_logic within 10% of vdd to en_logic rising, after a wake | at least 0 ns | 2.61 ns (2.61 to 3.17) | tt speed=1 | schematic, comparator extracted | met |
-| Largest droop of vdd_logic below vdd from en_logic rising to the first valid | at most 30 mV | 22.1 mV (12 to 22.1) | fast_hot speed=1 | schematic, comparator extracted | met |
-| Bits of sample, cmp_en, dac_p, code and valid that differ from the expected first conversion after a wake | at most 0 | 0 (0 to 0) | tt speed=1 | schematic, comparator extracted | met |
+| Top-plate error after a -0.97 V to +0.97 V reversal, end of a fast-mode sampling phase | at most 0.25 LSB | 8.1e-05 LSB (5.2e-09 to 8.1e-05) | fast_hot | comparator, top_switch, sampler extracted, other blocks schematic | met |
+| Largest \|vgs\|, \|vgd\| or \|vds\| of any sampler device over sample and hold cycles, 0 V and 1.0 V inputs | at most 1.32 V | 1.41 V (1.19 to 1.41) | fast_hot | sampler extracted | error |
+| Largest \|vgs\|, \|vgd\| or \|vds\| of any sampler device over sample and hold cycles, against the kit's safe operating limit | at most 1.6 V | 1.41 V (1.19 to 1.41) | fast_hot | sampler extracted | met |
+| Largest \|vgb\|, \|vdb\| or \|vsb\| of any sampler device over sample and hold cycles, against the kit's safe operating limit | at most 1.6 V | 1.41 V (1.19 to 1.41) | fast_hot | sampler extracted | met |
+| Largest forward bias of any sampler source or drain junction over sample and hold cycles | at most 0.3 V | 0.235 V (0.177 to 0.235) | fast_hot | sampler extracted | met |
+| Lowest top-plate voltage from the opening of the top switches through the MSB decision, +-1.0 V inputs | at least 0 mV | 7.98 mV (7.98 to 12.3) | tt speed=0 | comparator, top_switch, sampler extracted, other blocks schematic | met |
 
-The comparator's own configuration (signoff/comparator.toml) passed DRC
-(the kit's KLayout deck, zero errors), LVS (Magic and Netgen, a match) and
-its delay row (2.062 ns at slow_cold, extracted). Both configurations ended
-SIGNOFF OPEN. adc.toml has one row open, the sampler's device voltage of
-1.411 V at fast_hot, which stays printed as unmet after three recorded
-attempts (best 1.384 V in a copy of the bench, Design failures, section
-5.4). comparator.toml has one planted fault open, latch_tail_clk, which is
-missed because the comparator with its latch tail on clk still decides
-within 1.05 ns; only the layout-versus-schematic match shows it. Both are
-in signoff/pending, which CI prints after the verdicts.
+sampler_device_v is the project's own row in signoff/adc.toml, not a
+locked one. It reads "error" in the table because its out_of_reach key
+named the three attempts in words, while signoff takes the paths of three
+record files. The records are now in records/out_of_reach/, and a run of
+sampler_stress at every corner with `signoff sim` after the CI run gave
+1.410 V at fast_hot, a plain miss with the three records read and no error. The row stays printed as unmet with 1.41 V at fast_hot, against
+the best of its three attempts, 1.384 V (Design failures, section 5.4).
+The rows at the kit's safe operating limit of 1.6 V (SG13G2_dev model
+library, PSP 103.6 model cards, SOA parameters) are met at every corner,
+the bulk row with the bootstrapped NMOS in their isolated p-well (1.41 V
+against 2.115 V before, Design failures, section 5.5).
 
-Of the planted faults, every one in adc.toml was caught in the CI run:
-a shortened en_logic delay (logic_rail_margin), a trial bit that is never
-cleared (logic_bench) and a bootstrap capacitor ten times too small, which
-takes the model's SNDR at slow_cold below 55 dB (model_sndr; 44.6 dB in a
-run of the patched copy with `signoff sim`). The AABB input pair of the
-comparator is caught by the layout rule script. `signoff run --release`
-on each configuration gave the verdicts of section 2.3.
+The drawn blocks' own configurations gave the results in the table below,
+in the same CI run. Each ran DRC in the kit's KLayout deck, LVS with Magic
+and Netgen, the extraction and its rows on the extracted cell.
 
-The power-down row runs the logic as its d_cosim view, which draws no
-current. The clamped logic with its switch, as kit cells in logic_wake at
-fast_hot, draws 0.082 uA, almost all of it the header's own leakage, which
-the 0.468 uA already contains because the header is a transistor in both
-benches. Side by side, the two figures are 0.468 uA for the IP and
-0.082 uA for the clamped logic and its switch; their sum, 0.550 uA, counts
-the header twice and still meets the 1 uA limit.
+| Configuration | DRC | LVS | Row | Result | Verdict |
+| --- | --- | --- | --- | --- | --- |
+| comparator.toml | 0 errors | match | comparator_delay, fast mode, at most 3 ns | 1.58 ns at slow_cold, 1.83 ns at slow_hot, 1.14 ns at tt, 0.96 ns at fast_hot | SIGNOFF OPEN (fault latch_tail_clk missed) |
+| sampler.toml | 0 errors | match | sampler_tau at most 0.8 ns, sampler_tau_change at most 0.3 ns, slow_cold | 0.131 ns, 0.033 ns | SIGNOFF PASS |
+| top_switch.toml | 0 errors | match | top_settle, at most 0.25 LSB | 4.0e-05 LSB at slow_cold | SIGNOFF PASS |
 
-The comparator's offset sigma is 5.40 mV on its extraction against
-3.19 mV on its schematic (same bench, 30 samples). The row is met, but the
-architecture's budget of 3 mV is not, and the cause is not isolated. The
-single 1-LSB codes at tt and the model's differences of 1 LSB at full scale
-are explained in Design failures, sections 1.3 and 7.4.
+adc.toml ended SIGNOFF OPEN with 25 of 26 rows passed (the item above)
+and comparator.toml SIGNOFF OPEN with its listed miss latch_tail_clk.
+Every other planted fault was caught: a shortened en_logic delay
+(logic_rail_margin), a trial bit that is never cleared (logic_bench), a
+bootstrap capacitor ten times too small, drawn and in the schematic
+(model_sndr), the AABB input pair of the comparator (layout rule script),
+the sampler's bootstrap capacitor top plate on boot (LVS of sampler.toml)
+and a top switch whose source is on the wrong net (LVS of
+top_switch.toml).
+
+The comparator's offset sigma is 3.09 mV on its extraction and 2.50 mV on
+its schematic (30 samples, tt), within the budget of 4 mV. It was 5.40 mV,
+because wiring between di_p and di_n and from di to pre_tail lowered the
+preamp's gain before the latch. Design failures, sections 3.6 and 3.7,
+give the split by device group and the fix (shield tracks and a wider
+output reset). The analog power in fast mode rose from 22.4 uW to
+26.1 uW, 0.1 uW over the architecture's budget of 26 uW and within the
+specification's 45 uW. The power-down row runs the logic as its d_cosim
+view, which draws no current; the clamped logic and its switch draw
+0.082 uA in logic_wake at fast_hot, which the 0.503 uA
+already holds because the header is a transistor in both benches.
 
 ### 2.1 Model
 
 model_sndr converts a coherent sine of 509 cycles in 1024 samples at
 -0.5 dBFS in fast mode, with the comparator and array parameters on
-mismatch seed 1 and the model's noise. The locked row judges slow_cold, and
-the other two corners were run with `signoff sim signoff/adc.toml
-model_sndr --corner CORNER --at speed=1` on the same model.
+mismatch seed 1 and the model's noise. The locked row judges slow_cold,
+where the CI run gave 58.75 dB. The other two corners were run with
+`signoff sim signoff/adc.toml model_sndr --corner CORNER --at speed=1` on
+an earlier revision (58.07 dB at tt, 57.41 dB at fast_hot, before the
+comparator and the sampler were redrawn) and were not run again.
 
-| Corner | SNDR (dB) | SFDR (dB) | Run |
-| --- | --- | --- | --- |
-| slow_cold | 58.79 | 76.25 | CI run |
-| tt | 58.07 | 76.82 | signoff sim |
-| fast_hot | 57.41 | 75.82 | signoff sim |
-
-fast_hot is the worst corner and keeps 2.4 dB of margin on the 55 dB of
-the specification. model_match compares the eight adc_dc inputs on the
-transistors and on the model (no mismatch and no noise in either) at every
-corner in both modes. The largest code differences in the CI run are given
-below, with the ngspice time of each run's converter deck.
+model_match compares the eight adc_dc inputs on the transistors and on the
+model (no mismatch and no noise in either) at every corner in both modes.
+The model carries the threshold of the extracted comparator without
+mismatch at its corner, from both latch states. The largest code
+differences in the CI run are given below, with the ngspice time of each
+run's converter deck, from the file times of its run folder.
 
 | Corner | Fast mode (LSB) | Slow mode (LSB) | adc_dc run, fast and slow (s) |
 | --- | --- | --- | --- |
-| tt | 1 | 0 | 366, 413 |
-| slow_cold | 0 | 0 | 401, 440 |
-| fast_hot | 1 | 1 | 375, 393 |
+| tt | 1 | 1 | 420, 452 |
+| slow_cold | 1 | 0 | 450, 480 |
+| fast_hot | 1 | 1 | 428, 433 |
 
-`make density` (configuration records/adc.toml, outside CI) runs the model
-at slow_cold in fast mode on a ramp from 4 LSB below to 4 LSB above full
-scale with 20 steps a code. It gave a DNL of +0.40 and -0.40 LSB, an INL
-of +0.35 and -0.28 LSB and no missing codes. `make sine-run` (same
-configuration) runs both samplers, both arrays, the top switch and
-phase_gen on a near-Nyquist sine (441 cycles in 1024 samples at 2 MS/s,
-0.944 V peak, 20 samples) at slow_cold on the transistors (schematic) and
-compares their held values with the model's. The effective tracking time
-constant is 1.389 ns on the transistors and 1.366 ns in the model, and the
-held values differ by at most 0.065 LSB from the second sample on. Both
-records were made on the sources of the CI run.
+The row (at most 1 LSB) is met, and the aim of 0 LSB is not. Kickback
+through the drivers, the charge of the opening top switches and the
+input-dependent delay were measured and carried in a copy of the model,
+which still differed by 1 LSB in the cases it was run on and added about
+70 CPU minutes to CI, so it did not land (Design failures, section 7.4).
+The redrawn comparator's threshold without mismatch is -0.35 mV at tt in
+fast mode (0.01 mV before), which the model carries.
+
+`make density` and `make sine-run` (configuration records/adc.toml, outside
+CI) were last run on an earlier revision, before the comparator and the
+sampler were redrawn, and were not run again. They gave a DNL of +0.40 and
+-0.40 LSB, an INL of +0.35 and -0.28 LSB and no missing codes for the model
+at slow_cold, and an effective tracking time constant of 1.389 ns on the
+transistors against 1.366 ns in the model on a near-Nyquist sine, with the
+held values within 0.065 LSB.
 
 ### 2.2 Logic
 
-logic_bench ran 1997 conversions in the CI run's configuration with 240
-drops of en or rst_n, including en dropped in each of the twelve cycles
-and as pulses shorter than a period, with no failure and no unknown
-output after reset. The stock OpenROAD flow of sar_logic (flow/logic_flow.tcl,
-ORFS, slow and fast Liberty, 5% derate) took 49 s and routed 172 cells
-without fill in a die of 116.8 um by 116.8 um with no violation.
+logic_bench ran 1997 conversions with 240 drops of en or rst_n, including
+en dropped in each of the twelve cycles and as pulses shorter than a
+period, with no failure and no unknown output after reset. The stock
+OpenROAD flow of sar_logic (flow/logic_flow.tcl, ORFS, slow and fast
+Liberty, 5% derate) routed 172 cells without fill in a die of 116.8 um by
+116.8 um with no violation.
 
 ### 2.3 Release
 
-`signoff run --release` was run once on each configuration, in the CI
-run's clone after CI. Both ended SIGNOFF FAIL, because a release admits no
-open item. signoff/adc.toml met 23 of 24 rows and caught its 3 planted
-faults, and failed on sampler_device_v (1.411 V at fast_hot), whose locked
-row carries no out_of_reach record. signoff/comparator.toml passed DRC,
-LVS, PEX and its delay row, and failed on the missed fault latch_tail_clk.
-No release is cut.
+`signoff run --release` was not run on this revision. It would fail on
+comparator.toml, whose planted fault latch_tail_clk is a listed miss, and
+no release is cut.
 
 ### 2.4 Run times
 
-Each run of a bench is one ngspice thread. The run folders of this CI run
-lost their file times before they were read, so the table below gives the
-times that the command benches print themselves; the plain decks' times
-are those of the previous revision's first CI run (09f9b7c), whose
-analog blocks and decks are the same.
+Each run of a bench is one ngspice thread. The table below gives the time
+of each bench in the CI run at e1e87dc, from the file times of its run
+folders (the deck or command written, its log last written), which for a
+single-threaded run on its own core is its CPU time. Whole CI took 189.6
+CPU minutes (user and system time of .ci/run and all its children) and
+1969 s of wall time on 8 cores, against the aims of 150 CPU minutes and
+30 minutes. Both are missed, and stay in signoff/pending.
 
-| Bench | Runs | Time (s) | Longest run (s) | Source |
+| Bench | Runs | Time (s) | Longest run (s) | Added by the drawn sampler and top switch |
 | --- | --- | --- | --- | --- |
-| model_match, ngspice only | 6 | 2842 | 522 | CI run at fc4b6f7 |
-| model_sndr, ngspice only | 1 | 77 | 77 | CI run at fc4b6f7 |
-| logic_bench, ngspice only | 1 | 72 | 72 | CI run at fc4b6f7 |
-| logic_flow | 1 | 49 | 49 | CI run at fc4b6f7 |
-| comparator_delay | 3 | 9 | 3 | CI run at 09f9b7c |
-| comparator_offset | 30 | 759 | 38 | CI run at 09f9b7c |
-| comparator_hysteresis | 6 | 144 | 29 | CI run at 09f9b7c |
-| comparator_noise | 6 | 29 | 7 | CI run at 09f9b7c |
-| top_settle | 3 | 9 | 4 | CI run at 09f9b7c |
-| sampler_stress | 3 | 217 | 73 | CI run at 09f9b7c |
-| top_floor | 6 | 197 | 35 | CI run at 09f9b7c |
-| logic_wake | 3 | 876 | 295 | CI run at 09f9b7c |
-| adc_dc | 2 | 1156 | 589 | CI run at 09f9b7c |
-| adc_wake | 6 | 2751 | 503 | CI run at 09f9b7c |
-| adc_power | 2 | 610 | 309 | CI run at 09f9b7c |
-| adc_powerdown | 2 | 566 | 372 | CI run at 09f9b7c |
+| model_match | 6 | 3270 | 586 | extractions in every run |
+| adc_wake | 6 | 1943 | 364 | extractions in every run |
+| adc_dc | 2 | 864 | 446 | extractions in every run |
+| logic_wake | 3 | 807 | 284 | none |
+| comparator_offset | 30 | 722 | 26 | none |
+| adc_power | 2 | 533 | 286 | extractions in every run |
+| adc_powerdown | 2 | 482 | 325 | extractions in every run |
+| logic_bench | 1 | 350 | 350 | none |
+| model_sndr | 1 | 199 | 199 | none |
+| sampler_stress | 3 | 197 | 67 | the extracted sampler |
+| top_floor | 6 | 176 | 32 | extractions in every run |
+| comparator_hysteresis | 6 | 159 | 29 | none |
+| logic_flow | 1 | 58 | 58 | none |
+| comparator_noise | 6 | 18 | 3 | none |
+| comparator_delay | 3 | 10 | 4 | none |
+| top_settle | 3 | 9 | 3 | the extracted top switch |
 
-The planted faults of adc.toml took 482 s of wall time in the CI run and
-its rows 1246 s.
+The rows of adc.toml took 1288 s of wall time and its planted faults 530 s
+(the shortened en_logic delay reruns logic_wake at three corners). The
+configurations of the drawn blocks took under a minute each:
+comparator.toml (DRC, LVS, extraction, the delay at four corners and two
+faults), sampler.toml (the same with sampler_tau at slow_cold and one
+fault) and top_switch.toml (top_settle at three corners and one fault).
+The build, the tests (99 pytest cases, about 64 s) and the layout rule
+script take about 3 minutes before signoff starts.
+
+The speed-ups tried are recorded in Design failures, section 1.4. A
+looser tolerance (reltol 1e-3) halved each converter run but turned codes
+at slow_cold and tt and made the d_cosim shim report time reversal at
+fast_hot, KLU stopped at the first step, and a longer largest step,
+abstol, iteration limits and slower bridge edges gained nothing or moved a
+figure. The benches are now listed longest first, which keeps long runs
+from starting late.
 
 ## 3 Crossings
 
 The shortest bench of each block was run once at the four crossings that
-the specification's ranges allow, with `make crossings` on the netlists of
-the CI run above (configuration crossings/adc.toml, outside CI). The
-comparator is its extraction, and the other blocks are schematics. The
-corners are named as in that configuration.
+the specification's ranges allow, with `make crossings` on the sources of
+the CI run above (configuration crossings/adc.toml, outside CI), after that
+run. The comparator, the sampler and the top switch are their
+extractions, and the other blocks are schematics. The corners are named as
+in that configuration.
 
 | Corner | Process | Temperature | vdd | Passives |
 | --- | --- | --- | --- | --- |
@@ -252,11 +295,14 @@ end on the same step, and its threshold lies between -0.18 mV and
 ## 4 Mismatch
 
 `make mismatch` runs adc_dc at tt in fast mode on five fixed mismatch
-samples (configuration mismatch/adc.toml, outside CI), with the extracted
-comparator and the other blocks as schematics. The offset is the mean code
+samples (configuration mismatch/adc.toml, outside CI). The figures below
+come from a run on an earlier revision, with the comparator drawn before
+its offset fix and the other blocks as schematics, and were not run again
+on this one. The offset is the mean code
 error of the eight inputs, and the rest is the largest error once that
-offset is removed. The comparator's offset is about 3.2 mV sigma (CI row),
-which is 3 LSB at the input through the attenuation of 0.555.
+offset is removed. The text of that run gave the comparator's offset as
+about 3.2 mV sigma; the CI row of this revision gives 3.09 mV, about
+2.9 LSB at the input through the attenuation of 0.555.
 
 | Sample | Offset at the input (LSB) | Largest error without the offset (LSB) |
 | --- | --- | --- |
@@ -278,9 +324,10 @@ The first table gives the resistance of the MSB sampling gate against the
 input level (finding R2), from `signoff sim signoff/adc.toml sampler_ron` at
 slow_cold and at fast_hot on the first cut's sampler (schematic). The
 sampler has since changed its bootstrap phases and XMNIN. sampler_ron at
-slow_cold on the new sampler gave a time constant of 0.161 ns, a change of
-0.042 ns and a gate drive of 0.96 V, within the budgets of 0.8 ns and
-0.3 ns; the table was not run again.
+slow_cold on a later sampler gave a time constant of 0.161 ns and a change
+of 0.042 ns, and the drawn sampler with its isolated p-well gives 0.131 ns
+and 0.033 ns (sampler.toml, CI run at e1e87dc), within the budgets of
+0.8 ns and 0.3 ns; the table was not run again.
 
 | Input (V) | slow_cold (ohm) | fast_hot (ohm) |
 | --- | --- | --- |
@@ -301,26 +348,33 @@ slow_cold on the new sampler gave a time constant of 0.161 ns, a change of
 | bootstrap gate drive (V) | 0.95 | 1.15 |
 
 The second table gives the lowest top-plate voltage of each whole-converter
-run at +-0.97 V (finding R1), from the CI run, with the attenuation of
-0.555. The floor at +-1.0 V is the row top_floor of section 2.
+run at +-0.97 V (finding R1), from the CI run at e1e87dc, with the
+attenuation of 0.555. The floor at +-1.0 V is the row top_floor of section 2.
 
 | Bench | Corner | Fast mode (mV) | Slow mode (mV) |
 | --- | --- | --- | --- |
-| adc_dc | tt | 15.70 | 15.68 |
-| adc_wake | tt | 15.63 | 15.61 |
-| adc_wake | slow_cold | 16.52 | 16.46 |
-| adc_wake | fast_hot | 20.07 | 20.06 |
+| adc_dc | tt | 15.93 | 15.93 |
+| adc_wake | tt | 16.00 | 15.96 |
+| adc_wake | slow_cold | 16.77 | 16.73 |
+| adc_wake | fast_hot | 20.26 | 20.32 |
 
 Every finding of the reviews, with its fix and the run that covers it, is
-in the Design review, section 3.
+in the Design review, sections 2 to 5.
 
 ## 6 Use
 
 The project needs `signoff`, the tool that signs it off, with ngspice 45
 and its Icarus shim for d_cosim, Icarus Verilog, Yosys with read_slang,
 tclsh, Magic, Netgen, KLayout with its Python module, OpenROAD with the
-OpenROAD flow scripts for the kit under FLOW_HOME, Python with pytest and
-NumPy, and the IHP SG13G2 kit under PDK_ROOT. The last line of each
+OpenROAD flow scripts for the kit under FLOW_HOME, python3 with its venv
+module, and the IHP SG13G2 kit under PDK_ROOT. `make venv` puts NumPy and
+pytest into build/venv with whichever python3 comes first on PATH, the
+distribution's own (which refuses pip, PEP 668) or another, and every
+recipe of the Makefile runs with that environment first on PATH. The CI
+run of section 2 had the distribution's python3 (3.13) first on PATH, and
+`make venv test` on a clean clone with an empty HOME and the usual
+python3 (3.11) first passed its 99 tests; the whole CI was run once, with
+the first. The last line of each
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failing item is on the list in signoff/pending,
 which CI prints.
@@ -329,8 +383,9 @@ One conversion run at typical (adc_dc, eight DC inputs, fast mode):
 
     make conversion
 
-The tests, the layout and its rule script, and the whole sign-off of
-signoff/adc.toml and signoff/comparator.toml, as CI runs them:
+The tests, the layouts and their rule script, and the whole sign-off of
+every configuration in signoff/ (adc, comparator, sampler and top_switch),
+as CI runs them:
 
     make check
 
@@ -350,13 +405,13 @@ The table below gives the folders. doc/datasheet.rst is the IP's datasheet.
 | --- | --- |
 | netlist/ | one hand-written subcircuit a leaf block, the top level sar_adc.sp, and the two views of the logic for the benches |
 | netlist/cdac.sp | generated by netlist/cdac.tcl (1024 unit capacitors a side) |
-| layout/ | comparator.tcl (Magic), rules.py (LU.b, wide-metal spacing and input-pair centroids, KLayout Python), plot.py |
+| layout/ | comparator.tcl, sampler.tcl and top_switch.tcl (Magic), draw.tcl (their shared procedures for placing a kit device and wiring a channel), rules.py (LU.b, wide-metal spacing and input-pair centroids, KLayout Python), plot.py |
 | rtl/ | sar_logic.sv and its d_cosim wrapper |
 | model/ | sar_adc_model.sv (timed real-number model), params.tcl (the block runs that give its parameters), the model_sndr, model_match and sine_sampling scripts and their testbenches |
 | flow/ | synth.tcl (Yosys onto sg13g2_stdcell for the transistor benches), logic_flow.tcl with its ORFS configuration and SDC (place and route and timing) |
 | bench/ | ngspice decks, one a bench, and the logic and density testbenches with their script |
 | measure/ | code, sequence, SNDR and code-density measurements in Python |
 | tests/ | pytest tests of measure/, the model and layout/rules.py, the generator of the rule cases (make_layout_cases.py, writing into tests/cases/layout/), and the planted faults in tests/faults/ |
-| signoff/ | adc.toml, comparator.toml, the locked limits and the pending list |
+| signoff/ | adc.toml, comparator.toml, sampler.toml, top_switch.toml, the locked limits and the pending list |
 | crossings/, mismatch/, records/ | configurations of the runs outside CI |
 | doc/ | datasheet, design review, design failures, the figures, plots.py and results.py, and results_table.rst (written by results.py) |
