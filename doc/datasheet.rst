@@ -690,40 +690,40 @@ below, and every judged figure, in fast mode unless named, in the second.
      - ss_cold_low_bcs
      - ff_hot_high_wcs
    * - comparator_delay, ns (at most 3)
-     - 1.292
-     - 1.575
-     - 2.062
-     - 1.190
+     - 0.998
+     - 1.294
+     - 1.579
+     - 0.965
    * - comparator_hysteresis, mV, slow and fast (at most 0.108)
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
    * - comparator_noise, mV (estimate, at most 0.5)
-     - 0.303
-     - 0.391
-     - 0.286
-     - 0.400
+     - 0.298
+     - 0.380
+     - 0.279
+     - 0.392
    * - top_settle, LSB (at most 0.25)
-     - 2.0e-10
-     - 1.5e-5
-     - 1.6e-6
-     - 1.8e-5
+     - 1.4e-8
+     - 2.3e-5
+     - 5.2e-7
+     - 2.7e-5
    * - sampler_stress device voltage, V (at most 1.32)
-     - 1.409 (missed)
-     - 1.170
-     - 1.159
+     - 1.427 (missed)
+     - 1.167
+     - 1.197
      - 1.411 (missed)
    * - sampler_stress junction forward bias, V (at most 0.3)
-     - 0.240
-     - 0.202
-     - 0.196
-     - 0.226
+     - 0.230
+     - 0.185
+     - 0.205
+     - 0.211
    * - top_floor, mV (at least 0)
-     - 2.53
-     - 15.91
-     - 7.52
-     - 13.04
+     - 2.96
+     - 16.10
+     - 7.78
+     - 13.23
    * - logic_wake margin, ns (at least 0)
      - 2.11
      - 3.38
@@ -741,7 +741,7 @@ below, and every judged figure, in fast mode unless named, in the second.
      - 0
    * - adc_wake code error, LSB (at most 3)
      - 1
-     - 0
+     - 1
      - 1
      - 1
 
