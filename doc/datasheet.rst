@@ -519,8 +519,9 @@ the CI run).
 
 The code density of the model at slow_cold in fast mode, on a ramp from
 4 LSB below to 4 LSB above full scale with 20 steps a code (``make
-density``, configuration records/adc.toml, outside CI, parameters on
-mismatch seed 1 with noise), is given in the table below. With 20 hits a
+density``, configuration records/adc.toml, outside CI, on the sources of
+the CI run at e1e87dc, parameters on mismatch seed 1 with noise), is given
+in the table below. With 20 hits a
 code the DNL is resolved to 0.05 LSB, and the comparator's noise spreads
 it further.
 
@@ -533,16 +534,16 @@ it further.
      - At code
    * - Largest DNL (LSB)
      - +0.40
-     - 882
+     - 48
    * - Smallest DNL (LSB)
-     - -0.40
-     - 185
+     - -0.35
+     - 403
    * - Largest INL (LSB)
-     - +0.35
-     - 997
+     - +0.40
+     - 354
    * - Smallest INL (LSB)
-     - -0.28
-     - 671
+     - -0.30
+     - 581
    * - Missing codes
      - none
      -
@@ -550,12 +551,12 @@ it further.
 A short transistor run of both samplers, both arrays, the top switch and
 phase_gen on a near-Nyquist sine (441 cycles in 1024 samples at 2 MS/s,
 0.944 V peak, 20 samples) at slow_cold was compared with the model's held
-values on the same tone (``make sine-run``, outside CI, schematic). The
-effective tracking time constant, fitted to the error against the input's
-slope, is 1.389 ns on the transistors and 1.366 ns in the model. What the
-fit leaves is 0.056 LSB rms on the transistors and 0.025 LSB rms in the
-model, and the held values differ by at most 0.065 LSB from the second
-sample on (the first starts from other plate voltages in the two runs).
+values on the same tone (``make sine-run``, outside CI, on the sources of
+the CI run at e1e87dc, sampler and top switch extracted). The effective
+tracking time constant, fitted to the error against the input's slope, is
+1.361 ns on the transistors and 1.339 ns in the model. What the fit leaves
+is 0.058 LSB rms on the transistors and 0.020 LSB rms in the model, and
+the held values differ by at most 0.063 LSB from the second sample on (the first starts from other plate voltages in the two runs).
 
 9 Logic
 -------

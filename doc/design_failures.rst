@@ -40,10 +40,10 @@ its cause and the fix that is now in the sources.
    decides the bit. The code is within the 2 LSB of the row. These runs
    used the extracted comparator and the schematics of the other blocks,
    with the bootstrap ordering and logic supply switch of sections 5 and 6.
-   The model's code-density record at slow_cold (make density) shows no
-   such step, with a DNL of -0.15 LSB at code 15 and -0.05 LSB at code 16
-   against a spread of +-0.40 LSB over the record, because the model does
-   not carry its cause (section 7.4).
+   The model's code-density record at slow_cold of that revision (make
+   density) showed no such step, with a DNL of -0.15 LSB at code 15 and
+   -0.05 LSB at code 16 against a spread of +-0.40 LSB over the record,
+   because the model does not carry its cause (section 7.4).
 
 1.4 Converter runs that a looser tolerance or another solver breaks
    A whole-converter run spends its time at the clock edges. In adc_dc at

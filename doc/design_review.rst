@@ -53,7 +53,7 @@ The table below lists every fault that was shown, in the order found.
        with the model on a near-Nyquist sine at slow_cold
      - Gate 105 to 142 ohm at slow_cold, change 36 ohm, time constant at
        most 0.17 ns, signoff sim, schematic. Sine run at slow_cold:
-       effective tracking time constant 1.389 ns on the transistors against 1.366 ns in the model, held values within 0.065 LSB (make sine-run, schematic); model SNDR 58.79 dB
+       effective tracking time constant 1.361 ns on the transistors against 1.339 ns in the model, held values within 0.063 LSB (make sine-run, sampler extracted); model SNDR 58.79 dB
        at slow_cold (model_sndr, CI run). With a bootstrap capacitor ten
        times too small the model's SNDR falls to 44.6 dB (planted fault)
    * - R3

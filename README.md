@@ -181,13 +181,16 @@ which still differed by 1 LSB in the cases it was run on and added about
 The redrawn comparator's threshold without mismatch is -0.35 mV at tt in
 fast mode (0.01 mV before), which the model carries.
 
-`make density` and `make sine-run` (configuration records/adc.toml, outside
-CI) were last run on an earlier revision, before the comparator and the
-sampler were redrawn, and were not run again. They gave a DNL of +0.40 and
--0.40 LSB, an INL of +0.35 and -0.28 LSB and no missing codes for the model
-at slow_cold, and an effective tracking time constant of 1.389 ns on the
-transistors against 1.366 ns in the model on a near-Nyquist sine, with the
-held values within 0.065 LSB.
+`make density` (configuration records/adc.toml, outside CI) runs the model
+at slow_cold in fast mode on a ramp from 4 LSB below to 4 LSB above full
+scale with 20 steps a code. On the sources of the CI run at e1e87dc, after
+that run, it gave a DNL of +0.40 and -0.35 LSB, an INL of +0.40 and
+-0.30 LSB and no missing codes. `make sine-run` (same configuration)
+compares the front end on the transistors with the model on a near-Nyquist
+sine at slow_cold. On the same sources it gave an effective tracking time constant of
+1.361 ns on the transistors (drawn sampler and top switch extracted)
+against 1.339 ns in the model, with the held values within 0.063 LSB from
+the second sample on.
 
 ### 2.2 Logic
 
