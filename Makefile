@@ -8,9 +8,17 @@ CORNER ?= tt
 SPEED  ?= 1
 SIM_JOBS ?= 1
 
-.PHONY: all venv netlists logic flow pnr pnr-plot layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch density sine-run
+.PHONY: all tools venv netlists logic flow pnr pnr-plot layout layout-rules plot test conversion sim signoff check pending clean crossings mismatch density sine-run
 
-all: venv netlists logic flow layout
+all: tools venv netlists logic flow layout
+
+# ----------------------------------------------------------------------------
+# Tool versions
+# ----------------------------------------------------------------------------
+# Every build and test first checks the tools it reads, because an older
+# Icarus on PATH fails deep inside the model with an unrelated message.
+tools:
+	tclsh flow/tool_versions.tcl
 
 # ----------------------------------------------------------------------------
 # Python
@@ -102,7 +110,7 @@ plot: layout
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: venv
+test: tools venv
 	$(PYTHON) -m pytest -p no:cacheprovider -rxX -q tests
 
 conversion: all
