@@ -1,11 +1,12 @@
-adc_powerdown: supply current in power-down and the conversion after a wake
+adc_powerdown: supply current in power-down after full-scale conversions
 * ============================================================================
 * adc_powerdown.sp   power-down current after full-scale conversions
 * ============================================================================
 * Power-down is entered twice, from a +0.97 V and from a -0.97 V conversion,
 * with clk running throughout, and the conversion between them follows a
-* wake. The logic runs in d_cosim. Its kit cells sit on the clamped rail
-* and leak a few nA, which logic_wake measures on the synthesised netlist.
+* wake. Its code is judged by adc_wake, so only its valid is read here. The
+* logic runs in d_cosim. Its kit cells sit on the clamped rail and leak a
+* few nA, which logic_wake measures on the synthesised netlist.
 
 .include $ROOT/netlist/sar_logic_cosim.sp
 .include $ROOT/netlist/sar_adc.sp
@@ -14,10 +15,11 @@ adc_powerdown: supply current in power-down and the conversion after a wake
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-* 3 us is a whole number of periods in both modes.
+* Each window is 2 us, and its current is averaged over its second
+* microsecond, a whole number of periods in both modes.
 .param full   = 0.969727
 .param tdown1 = {tfirst + tconv + 1.75*tclk}
-.param tup    = {tdown1 + 3u}
+.param tup    = {tdown1 + 2u}
 .param twake  = {tup + 2.25*tclk}
 .param tdown2 = {twake + tconv + 1.75*tclk}
 .param ramp   = 10n
@@ -30,13 +32,12 @@ VEN  en_source 0 pwl(0 0 {ten} 0 {ten+200p} {vdd} {tdown1} {vdd} {tdown1+200p} 0
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-.save v(vdd) v(vinp) v(vinn) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5)
-+ v(code4) v(code3) v(code2) v(code1) v(code0) v(xadc.sample) i(VDD) i(VREF) i(VCM)
-.tran {tclk/40} {tdown2 + 3u}
+.save v(valid) i(VDD) i(VREF) i(VCM)
+.tran {tclk/40} {tdown2 + 2u}
 .csparam first_from  = {tdown1+1u}
-.csparam first_to    = {tdown1+3u}
+.csparam first_to    = {tdown1+2u}
 .csparam second_from = {tdown2+1u}
-.csparam second_to   = {tdown2+3u}
+.csparam second_to   = {tdown2+2u}
 
 .control
 run
@@ -55,11 +56,6 @@ echo "second_valid_us = $&second_valid_us"
 echo "current_first_ua = $&current_first_ua"
 echo "current_second_ua = $&current_second_ua"
 echo "current_ua = $&current_ua"
-
-set wr_singlescale
-set wr_vecnames
-let sample = v(xadc.sample)
-wrdata adc_powerdown.txt vdd vinp vinn sample valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 quit
 .endc
 .end

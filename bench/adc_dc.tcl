@@ -1,26 +1,20 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# model_match.tcl   model against transistors on the adc_dc inputs
+# adc_dc.tcl   eight DC inputs on the transistors and the model
 # ============================================================================
 
 set root [pwd]
-source [file join [file dirname [info script]] spice.tcl]
+source [file join $root model spice.tcl]
 
 set run_dir [env_value SIGNOFF_DIR]
 set speed   [expr {round([env_value SIGNOFF_SPEED])}]
 
 # ----------------------------------------------------------------------------
-# Parameters of the corner
+# Transistor run of bench/adc_dc.sp
 # ----------------------------------------------------------------------------
-# No mismatch on either side: a drawn sample of one deck is not the same
-# draw in another, so the converter and the blocks could not share one.
-set params [corner_params --nominal]
-
-# ----------------------------------------------------------------------------
-# Transistor run of adc_dc
-# ----------------------------------------------------------------------------
-# The logic's d_cosim library is reached through a link in the run folder,
-# as signoff's own runs do.
+# The deck is run as it stands, with the corner's header. The logic's
+# d_cosim library is reached through a link in the run folder, as signoff's
+# own runs do.
 set logic_vvp [file join $root build rtl sar_logic_cosim.vvp]
 if {![file exists $logic_vvp]} {
     fail "$logic_vvp is missing, run make logic"
@@ -40,15 +34,19 @@ if {[string first $logic_include $body] < 0} {
     fail "bench/adc_dc.sp no longer includes the cosim logic where expected"
 }
 set body [string map [list $logic_include ".include [file join $run_dir sar_logic_cosim.sp]"] $body]
-write_deck adc_dc "model_match: adc_dc on the transistors" \
+write_deck adc_dc "adc_dc: eight DC inputs on the transistors" \
     ".include [env_value SIGNOFF_HEADER]" $body
 file delete -force [file join $run_dir adc_dc.txt]
-run_deck adc_dc
+set log [run_deck adc_dc]
+set top_min_v [figure $log top_min_v]
 
 if {[catch {exec python3 [file join $root measure codes.py] [file join $run_dir adc_dc.txt] \
-        --conversions 8 2>@ stderr} report]} {
+        --conversions 8 --offset 2>@ stderr} report]} {
     fail "codes.py failed on adc_dc.txt"
 }
+puts $report
+puts "top_min_v = $top_min_v"
+
 set transistor_codes {}
 set inputs {}
 foreach line [split $report "\n"] {
@@ -64,7 +62,11 @@ if {[llength $transistor_codes] != 8} {
 # ----------------------------------------------------------------------------
 # Model run on the same inputs
 # ----------------------------------------------------------------------------
-# The inputs are the deck's own parameters d1 to d8, in its order.
+# No mismatch on either side, because a drawn sample of one deck is not the
+# same draw in another. The transient of the transistors has no noise, so
+# neither has the model. The inputs are the deck's own parameters d1 to d8.
+set params [corner_params --nominal --speed $speed]
+
 set dc_lines {}
 set bench_text [read_text [file join $root bench adc_dc.sp]]
 for {set index 1} {$index <= 8} {incr index} {
@@ -79,7 +81,6 @@ write_text $dc_file "[join $dc_lines \n]\n"
 set codes [file join $run_dir model_codes.txt]
 file delete -force $codes
 set vvp [compile_model [file join $root model model_tb.sv]]
-# The transient of the transistors has no noise, so neither has the model.
 if {[catch {exec vvp -n $vvp +model_params=$params +model_noiseless +speed=$speed +codes=$codes +dc=$dc_file \
         >@ stdout 2>@ stderr}]} {
     fail "the model run failed"
