@@ -188,14 +188,20 @@ while k <= $#gate_a
   let k = k + 1
 end
 
-save $drains $gates $sources $bulks
+* The isolated well's own junctions as anode and cathode: p-well to deep
+* n-well and deep n-well to substrate. The deep n-well is vdd through its
+* NWell ring.
+set well_anodes   = ( xsmpp.cap_bot vss )
+set well_cathodes = ( vdd vdd )
+
+save $drains $gates $sources $bulks $well_anodes $well_cathodes
 run
 
 * A node that the netlist lacks leaves the vector that reads it unchanged,
 * so every probe is checked first, and a missing one ends the run with no
 * figures.
 let missing = 0
-foreach node $drains $gates $sources $bulks
+foreach node $drains $gates $sources $bulks $well_anodes $well_cathodes
   let probe = 0
   let probe = v($node)
   if length(probe) < 2
@@ -209,7 +215,7 @@ end
 
 * Worst of |vgs|, |vgd| and |vds| over every device, worst of |vgb|, |vdb|
 * and |vsb|, which the kit's safe operating area also bounds, and the
-* largest forward bias of any source or drain junction, from en onwards
+* largest forward bias of any source, drain or well junction, from en onwards
 let judge = time ge tjudge
 let device_v = 0
 let bulk_v = 0
@@ -254,12 +260,29 @@ while k <= $#drains
   end
   let k = k + 1
 end
+let device_junction_v = junction_forward_v
+
+let well_junction_v = -10
+let k = 1
+while k <= $#well_anodes
+  let bias = vecmax(judge*(v($well_anodes[$&k]) - v($well_cathodes[$&k])) - 10*(1 - judge))
+  if bias > well_junction_v
+    let well_junction_v = bias
+  end
+  if bias > junction_forward_v
+    let junction_forward_v = bias
+    set junction_worst = "$well_anodes[$&k] $well_cathodes[$&k] well"
+  end
+  let k = k + 1
+end
 
 let cap_bot_min_v = vecmin(v(xsmpp.cap_bot) + 10*(1 - judge))
 let boot_max_v = vecmax(judge*v(xsmpp.boot))
 
 echo "worst device (d g s): $device_worst"
-echo "worst junction (d s b): $junction_worst"
+echo "worst junction (d s b, or anode cathode well): $junction_worst"
+echo "largest source or drain junction bias: $&device_junction_v V"
+echo "largest well junction bias: $&well_junction_v V"
 echo "worst bulk voltage (d g s b): $bulk_worst"
 echo "device_v = $&device_v"
 echo "bulk_v = $&bulk_v"
