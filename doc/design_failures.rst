@@ -435,6 +435,34 @@ its cause and the fix that is now in the sources.
    fast_hot (run stress_isobox_fh), and 0.133 ns and 0.034 ns at
    slow_cold (run ron_isobox_sc), so the figures without it hold.
 
+5.6 Deep n-well tie seen by no check (open)
+   The isolated p-well of section 5.5 sits in nBuLay, whose NWell ring
+   reaches vdd through one via at XMNBC. No device of the schematic has a
+   terminal on the deep n-well, so the layout match cannot see that tie.
+   With the via removed (planted fault sampler_ring_tie), Magic's
+   extraction holds the deep n-well as a node of its own, yet the layout
+   still matches the schematic. A floating deep n-well under a p-well that
+   follows vin, while boot reaches 2.1 V, no longer isolates the well.
+
+   The fix is the kit's isolbox in the schematic, with its recognition
+   layer (Recog.diode over the NWell ring) and its text drawn, matched by
+   the kit's KLayout deck and simulated from an extraction of the
+   project's own. It is not in the sources, for two reasons. The
+   sign-off's layout match stops on a schematic that holds an isolbox,
+   with "XISO uses isolbox, which is neither a defined subcircuit nor a
+   device of the kit". On a drawn copy, the kit's KLayout deck extracts
+   the isolbox (255.44 um2 and 79.86 um of perimeter for the 31.93 um by
+   8 um ring), but its deep n-well terminal is nBuLay alone, which the
+   deck connects to no NWell, tap or metal. A match through the deck would
+   therefore not see the tie either.
+
+   sampler_stress now prints the forward bias of the well's own junctions
+   (p-well to deep n-well, deep n-well to substrate) with that of the
+   source and drain junctions. The p-well comes closest at slow_cold, where
+   it stays 66 mV below the deep n-well (307 mV at fast_hot), so the
+   sampler_junction_v figures are still set by the source and drain
+   junctions.
+
 6 Logic supply
 --------------
 

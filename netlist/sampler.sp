@@ -62,9 +62,10 @@ XMNB out b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * The NMOS on boot (these, XMNBC, XMNIN and XMNFL) share one p-well on
 * cap_bot, isolated by a deep n-well on vdd. The kit's isolbox that models
-* the well's junctions is left out, because the layout match takes no
-* isolbox. Its junction, about 0.17 pF from cap_bot to vdd, was simulated
-* in a copy (Design failures, section 5.5).
+* the well's junctions is left out, because the sign-off's layout match
+* stops on it and the kit's KLayout deck leaves its deep n-well terminal
+* unconnected. Its junction, about 0.17 pF from cap_bot to vdd, was
+* simulated in a copy (Design failures, sections 5.5 and 5.6).
 XG10 vin b10 boot cap_bot smp_b vdd sampler_tg wid=9.6u  fingers=4
 XG9  vin b9  boot cap_bot smp_b vdd sampler_tg wid=4.8u  fingers=2
 XG8  vin b8  boot cap_bot smp_b vdd sampler_tg wid=2.4u
