@@ -1,17 +1,20 @@
 #!/usr/bin/env python3
 # ============================================================================
-# rules.py   latch-up, wide-metal spacing and input-pair centroids
+# rules.py   latch-up, spacing, centroids and deep n-well ties
 # ============================================================================
-"""Measure LU.b, the wide-metal spacing rules and the input-pair centroids.
+"""Measure LU.b, the wide-metal spacing rules, the input-pair centroids and
+the ties of the deep n-wells.
 
 Usage: rules.py LAYOUT.gds [--cell NAME] [--plus inp --minus inn]
-                [--max-offset 0.1]
+                [--max-offset 0.1] [--well-net vdd]
 
 The centroids are measured only for a cell with an input pair, named by
---plus and --minus. Exit status 0 only when every rule holds and the
-centroid offset is within the limit. A missing or unreadable layout, a
-missing cell, no gate on either input net or an unparsed measurement exits
-with status 1.
+--plus and --minus. Every deep n-well must be joined through its NWell to a
+labelled net, which must be the one named by --well-net if it is given, and
+a cell given --well-net must hold a deep n-well. Exit status 0 only when every rule
+holds and the centroid offset is within the limit. A missing or unreadable
+layout, a missing cell, no gate on either input net or an unparsed
+measurement exits with status 1.
 """
 
 import argparse
@@ -104,9 +107,25 @@ def read_layout(path, cell_name):
     if top.bbox().empty():
         raise LayoutError(f"cell {top.name} of {path} is empty")
 
+    labels = own_labels(layout, top)
+
     # device generators place each device in a cell of its own
     top.flatten(-1, True)
-    return layout, top
+    return layout, top, labels
+
+
+def own_labels(layout, top):
+    """Names of the texts that the cell itself places on a conductor."""
+    labels = set()
+    for name, layer in [("GatPoly", GATPOLY)] + list(METALS.items()):
+        for purpose in TEXT_PURPOSES:
+            index = layout.find_layer(layer[0], purpose)
+            if index is None:
+                continue
+            for shape in top.shapes(index).each():
+                if shape.is_text():
+                    labels.add(shape.text.string)
+    return labels
 
 
 def region(layout, top, layer):
@@ -237,10 +256,24 @@ def connectivity(layout, top):
     for lower, layer, upper in VIAS:
         make(f"via_{lower}", layer)
 
+    # n+ outside gates in an NWell is a well tie
+    deep_nwell = make("nBuLay", NBULAY)
+    nwell = make("NWell", NWELL)
+    activ = make("Activ", ACTIV)
+    psd = make("pSD", PSD)
+    well_tie = (activ - psd - gate_poly) & nwell
+    network.register(well_tie, "well_tie")
+
     network.connect(gate_poly)
     network.connect(contact)
     network.connect(gate_poly, contact)
     network.connect(contact, layers["Metal1"])
+    network.connect(deep_nwell)
+    network.connect(nwell)
+    network.connect(well_tie)
+    network.connect(deep_nwell, nwell)
+    network.connect(nwell, well_tie)
+    network.connect(well_tie, contact)
     for name in METALS:
         network.connect(layers[name])
     for lower, layer, upper in VIAS:
@@ -256,11 +289,11 @@ def connectivity(layout, top):
                 network.connect(layers[name], labels)
 
     network.extract_netlist()
-    return network, gate_poly
+    return network, gate_poly, deep_nwell
 
 
 def centroids(layout, top, plus, minus):
-    network, gate_poly = connectivity(layout, top)
+    network, gate_poly, _ = connectivity(layout, top)
     activ = region(layout, top, ACTIV)
     gates = region(layout, top, GATPOLY) & activ
 
@@ -297,6 +330,62 @@ def centroids(layout, top, plus, minus):
 
 
 # ----------------------------------------------------------------------------
+# Deep n-well ties
+# ----------------------------------------------------------------------------
+# No device of a schematic has a terminal on nBuLay, so the layout match
+# cannot see whether its NWell is tied. Only the cell's own labels count,
+# since the generators label every device's D, S and G on metal1.
+def deep_nwell_ties(layout, top, labels, well_net):
+    """Lines for each deep n-well, its count and the number not tied."""
+    wells = region(layout, top, NBULAY)
+    if wells.is_empty():
+        line = f"deep n-well: none in {top.name}"
+        if well_net:
+            line += f", but --well-net {well_net} asks for one"
+        return [line], 0, 0
+
+    network, _, deep_nwell = connectivity(layout, top)
+    circuits = list(network.netlist().each_circuit())
+    if len(circuits) != 1:
+        raise LayoutError(f"extraction of {top.name} gave {len(circuits)} circuits")
+
+    # every merged nBuLay shape to the labels of its net
+    found = []
+    for net in circuits[0].each_net():
+        shapes = network.shapes_of_net(net, deep_nwell, True)
+        if shapes.is_empty():
+            continue
+        names = sorted(set(net.name.split(",")) & labels) if net.name else []
+        for polygon in shapes.merged().each():
+            found.append((polygon, names))
+    if wells.count() != len(found):
+        raise LayoutError(f"{wells.count()} deep n-wells in {top.name}, "
+                          f"{len(found)} found on nets")
+
+    nwell = region(layout, top, NWELL)
+    lines = []
+    untied = 0
+    found.sort(key=lambda item: (item[0].bbox().left, item[0].bbox().bottom))
+    for number, (polygon, names) in enumerate(found, 1):
+        box = polygon.bbox()
+        place = (f"deep n-well {number} at ({um(layout, box.left):.3f}, "
+                 f"{um(layout, box.bottom):.3f}) to ({um(layout, box.right):.3f}, "
+                 f"{um(layout, box.top):.3f}) um")
+        if nwell.interacting(db.Region(polygon)).is_empty():
+            lines.append(f"{place}: no NWell over it")
+            untied += 1
+        elif not names:
+            lines.append(f"{place}: NWell reaches no label")
+            untied += 1
+        elif well_net and well_net not in names:
+            lines.append(f"{place}: NWell on {','.join(names)}, not {well_net}")
+            untied += 1
+        else:
+            lines.append(f"{place}: NWell on {','.join(names)}")
+    return lines, len(found), untied
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 def main(argv=None):
@@ -306,17 +395,21 @@ def main(argv=None):
     parser.add_argument("--plus")
     parser.add_argument("--minus")
     parser.add_argument("--max-offset", type=float, default=0.1)
+    parser.add_argument("--well-net")
     args = parser.parse_args(argv)
     if (args.plus is None) != (args.minus is None):
         parser.error("--plus and --minus go together")
 
     try:
-        layout, top = read_layout(args.layout, args.cell)
+        layout, top, labels = read_layout(args.layout, args.cell)
         figures = {}
         figures.update(latchup(layout, top))
         figures.update(wide_spacing(layout, top))
         if args.plus is not None:
             figures.update(centroids(layout, top, args.plus, args.minus))
+        well_lines, wells, untied = deep_nwell_ties(layout, top, labels, args.well_net)
+        figures["deep_nwells"] = wells
+        figures["deep_nwell_tie_violations"] = untied
     except LayoutError as error:
         print(f"Error: {error}")
         print("RULES FAIL")
@@ -328,6 +421,8 @@ def main(argv=None):
             print(f"{key} = {value:.4f}")
         else:
             print(f"{key} = {value}")
+    for line in well_lines:
+        print(line)
 
     failures = [key for key, value in figures.items()
                 if key.endswith("_violations") and value != 0]
@@ -335,6 +430,8 @@ def main(argv=None):
         failures.append("centroid_offset_um")
     if figures["lu_b_worst_um"] > LU_B_DISTANCE:
         failures.append("lu_b_worst_um")
+    if args.well_net and wells == 0:
+        failures.append("deep_nwells")
 
     if failures:
         print("failed: " + " ".join(failures))

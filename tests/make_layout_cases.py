@@ -21,6 +21,7 @@ METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
 METAL2 = (10, 0)
+METAL2_TEXT = (10, 25)
 VIA1 = (19, 0)
 METAL3 = (30, 0)
 METAL4 = (50, 0)
@@ -44,9 +45,14 @@ class Case:
         index = self.layout.layer(*layer)
         self.top.shapes(index).insert(db.DBox(x1, y1, x2, y2))
 
-    def label(self, layer, x, y, text):
+    def label(self, layer, x, y, text, cell=None):
         index = self.layout.layer(*layer)
-        self.top.shapes(index).insert(db.DText(text, x, y))
+        (cell or self.top).shapes(index).insert(db.DText(text, x, y))
+
+    def child(self, name):
+        cell = self.layout.create_cell(name)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()))
+        return cell
 
     def write(self, folder):
         self.layout.write(os.path.join(folder, self.name + ".gds"))
@@ -192,11 +198,12 @@ def sampler_row(name, strip_end):
     return case
 
 
-def sampler_isolated(name, tie_inside):
+def sampler_isolated(name, tie_inside, ring_net="vdd", contact=True, via=True):
     """Five NMOS in an nBuLay box inside its NWell ring, as the sampler's
     bit gates, with or without a p-well tie in the box, and one substrate
     NMOS 3.5 um beyond the end of a substrate tie strip that runs under
-    the box."""
+    the box. An n+ strip in the top of the ring is contacted to metal1, and
+    a via joins it to a metal2 column that carries the label ring_net."""
     case = Case(name, "sampler")
     case.box(NBULAY, -1.5, 0.0, 13.5, 6.0)
     case.box(NWELL, -1.5, 0.0, -0.8, 6.0)
@@ -212,6 +219,27 @@ def sampler_isolated(name, tie_inside):
     case.box(ACTIV, -1.0, -3.0, 14.0, -2.0)
     case.box(PSD, -1.2, -3.2, 14.2, -1.8)
     nmos(case, 16.0, -3.0)
+
+    # ring tie
+    case.box(ACTIV, 0.0, 5.45, 12.0, 5.85)
+    case.box(METAL1, 0.0, 5.5, 12.0, 5.8)
+    if contact:
+        for column in range(6):
+            x = 1.0 + 2.0 * column
+            case.box(CONT, x, 5.57, x + 0.16, 5.73)
+    if via:
+        case.box(VIA1, 6.0, 5.55, 6.19, 5.74)
+    case.box(METAL2, 5.85, 5.4, 6.35, 9.0)
+    case.label(METAL2_TEXT, 6.1, 8.5, ring_net)
+    return case
+
+
+def deep_nwell_device_label():
+    """The isolated box with its ring's via left out, and a device cell
+    whose terminal text lies on the ring's metal1."""
+    case = sampler_isolated("deep_nwell_device_label", True, via=False)
+    device = case.child("sg13_lv_nmos_probe")
+    case.label(METAL1_TEXT, 3.0, 5.65, "S", device)
     return case
 
 
@@ -223,6 +251,10 @@ CASES = [
     lambda: sampler_row("sampler_far", 10.0),
     lambda: sampler_isolated("sampler_isolated", True),
     lambda: sampler_isolated("sampler_isolated_untied", False),
+    lambda: sampler_isolated("deep_nwell_vss", True, ring_net="vss"),
+    lambda: sampler_isolated("deep_nwell_no_via", True, via=False),
+    lambda: sampler_isolated("deep_nwell_no_contact", True, contact=False),
+    deep_nwell_device_label,
     latchup_far,
     latchup_no_tie,
     lambda: wide_case("metal1_wide", METAL1, 0.5, 2.0, 0.21),

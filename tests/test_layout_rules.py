@@ -27,10 +27,12 @@ def cases():
     return CASES
 
 
-def rules(path, pair=("inp", "inn")):
+def rules(path, pair=("inp", "inn"), well_net=None):
     command = [python_exe(), str(ROOT / "layout" / "rules.py"), str(path)]
     if pair:
         command += ["--plus", pair[0], "--minus", pair[1]]
+    if well_net:
+        command += ["--well-net", well_net]
     result = subprocess.run(command, capture_output=True, text=True, timeout=300)
     figures = dict(re.findall(r"^([\w.]+) = (\S+)$", result.stdout, re.M))
     return result.returncode, figures, result.stdout
@@ -127,6 +129,54 @@ def test_sampler_isolated_well_untied(cases):
     assert status != 0, output
     assert figures["lu_b_violations"] == "5", output
     assert figures["lu_b_worst_um"] == "inf", output
+
+
+ISOLATED_BOX = "deep n-well 1 at (-1.500, 0.000) to (13.500, 6.000) um"
+
+
+def test_deep_nwell_tied(cases):
+    status, figures, output = rules(cases / "sampler_isolated.gds", pair=None, well_net="vdd")
+    assert status == 0, output
+    assert figures["deep_nwells"] == "1", output
+    assert figures["deep_nwell_tie_violations"] == "0", output
+    assert f"{ISOLATED_BOX}: NWell on vdd\n" in output
+
+
+@pytest.mark.parametrize("name", [
+    "deep_nwell_no_via",
+    "deep_nwell_no_contact",
+    "deep_nwell_device_label",
+])
+def test_deep_nwell_floating(cases, name):
+    # the generators' D, S and G texts name no net of the cell
+    for well_net in (None, "vdd"):
+        status, figures, output = rules(cases / f"{name}.gds", pair=None, well_net=well_net)
+        assert status != 0, output
+        assert figures["deep_nwell_tie_violations"] == "1", output
+        assert f"{ISOLATED_BOX}: NWell reaches no label\n" in output
+        assert "failed: deep_nwell_tie_violations\n" in output
+
+
+def test_deep_nwell_wrong_net(cases):
+    status, _, output = rules(cases / "deep_nwell_vss.gds", pair=None, well_net="vdd")
+    assert status != 0, output
+    assert f"{ISOLATED_BOX}: NWell on vss, not vdd\n" in output
+
+    status, _, output = rules(cases / "deep_nwell_vss.gds", pair=None)
+    assert status == 0, output
+    assert f"{ISOLATED_BOX}: NWell on vss\n" in output
+
+
+def test_no_deep_nwell(cases):
+    status, figures, output = rules(cases / "switch_pass.gds", pair=None)
+    assert status == 0, output
+    assert figures["deep_nwells"] == "0", output
+    assert "deep n-well: none in top_switch\n" in output
+
+    status, _, output = rules(cases / "switch_pass.gds", pair=None, well_net="vdd")
+    assert status != 0, output
+    assert "deep n-well: none in top_switch, but --well-net vdd asks for one" in output
+    assert "failed: deep_nwells\n" in output
 
 
 def test_missing_layout(tmp_path):
