@@ -81,15 +81,18 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl FORCE
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null
 	cp build/layout/$*/$*.gds $@
 
-# LU.b and the wide-metal spacing of every drawn cell, and the input-pair
-# centroids of the comparator, with the Python that carries the klayout module
+# LU.b, the wide-metal spacing and the deep n-well ties of every drawn cell,
+# the input-pair centroids of the comparator and the sampler's deep n-well on
+# vdd, with the Python that carries the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout-rules: layout
 	status=0; \
 	for cell in $(LAYOUT_CELLS); do \
-	    pair=; [ $$cell = comparator ] && pair="--plus inp --minus inn"; \
-	    $(LAYOUT_PYTHON) layout/rules.py build/layout/$$cell.gds --cell $$cell $$pair || status=1; \
+	    options=; \
+	    [ $$cell = comparator ] && options="--plus inp --minus inn"; \
+	    [ $$cell = sampler ] && options="--well-net vdd"; \
+	    $(LAYOUT_PYTHON) layout/rules.py build/layout/$$cell.gds --cell $$cell $$options || status=1; \
 	done; \
 	exit $$status
 
