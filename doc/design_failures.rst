@@ -435,7 +435,7 @@ its cause and the fix that is now in the sources.
    fast_hot (run stress_isobox_fh), and 0.133 ns and 0.034 ns at
    slow_cold (run ron_isobox_sc), so the figures without it hold.
 
-5.6 Deep n-well tie seen by no check (open)
+5.6 Deep n-well tie seen by no sign-off check (open)
    The isolated p-well of section 5.5 sits in nBuLay, whose NWell ring
    reaches vdd through one via at XMNBC. No device of the schematic has a
    terminal on the deep n-well, so the layout match cannot see that tie.
@@ -462,6 +462,12 @@ its cause and the fix that is now in the sources.
    it stays 66 mV below the deep n-well (307 mV at fast_hot), so the
    sampler_junction_v figures are still set by the source and drain
    junctions.
+
+   The project's layout rule script now stands in for the match. It
+   follows every nBuLay through its NWell, n+ ties, contacts and metal
+   stack to the cell's own labels, fails the sampler unless that net is
+   vdd, and catches the planted fault with "NWell reaches no label", which
+   the layout match still misses.
 
 6 Logic supply
 --------------
