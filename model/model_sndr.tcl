@@ -16,7 +16,7 @@ set speed   [expr {round([env_value SIGNOFF_SPEED])}]
 # ----------------------------------------------------------------------------
 # Parameters of the corner
 # ----------------------------------------------------------------------------
-set params [corner_params]
+set params [corner_params --speed $speed]
 
 # ----------------------------------------------------------------------------
 # Model run

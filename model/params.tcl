@@ -11,19 +11,31 @@ source [file join [file dirname [info script]] spice.tcl]
 # ----------------------------------------------------------------------------
 set out_file ""
 set mismatch 1
-foreach argument $argv {
+set modes {fast 1 slow 0}
+set usage "usage: params.tcl OUTFILE \[--nominal\] \[--speed 0|1\]"
+set rest $argv
+while {[llength $rest] > 0} {
+    set rest [lassign $rest argument]
     switch -- $argument {
         --nominal { set mismatch 0 }
+        --speed {
+            set rest [lassign $rest speed]
+            switch -- $speed {
+                1       { set modes {fast 1} }
+                0       { set modes {slow 0} }
+                default { fail "--speed takes 0 or 1, got '$speed'" }
+            }
+        }
         default {
-            if {$out_file ne ""} {
-                fail "usage: params.tcl OUTFILE \[--nominal\]"
+            if {$out_file ne "" || [string match -* $argument]} {
+                fail $usage
             }
             set out_file $argument
         }
     }
 }
 if {$out_file eq ""} {
-    fail "usage: params.tcl OUTFILE \[--nominal\]"
+    fail $usage
 }
 
 set run_dir [env_value SIGNOFF_DIR]
@@ -54,7 +66,9 @@ proc keep {name value unit} {
 # ----------------------------------------------------------------------------
 # Comparator: threshold from both latch states, noise and delay per mode
 # ----------------------------------------------------------------------------
-foreach {mode speed} {fast 1 slow 0} {
+# With --speed only that mode's benches run, and the model stops if it is
+# asked to convert in the other.
+foreach {mode speed} $modes {
     write_deck offset_$mode "model_params: comparator threshold, $mode mode" \
         $header [bench_body comparator_offset $speed]
     set log [run_deck offset_$mode]
@@ -215,7 +229,7 @@ foreach side {p n} {
 # ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------
-set text "# model parameters, corner $corner, $draw\n"
+set text "# model parameters, corner $corner, $draw, comparator in [join [dict keys $modes] { and }] mode\n"
 foreach entry $values {
     lassign $entry name value unit
     append text [format "%-26s %.8e  # %s\n" $name $value $unit]

@@ -94,6 +94,13 @@ module sar_adc_model #(
         $fclose(handle);
     endtask
 
+    function automatic bit has_param(input string name);
+        for (int i = 0; i < key_count; i++)
+            if (key_names[i] == name)
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
     function automatic real param(input string name);
         for (int i = 0; i < key_count; i++)
             if (key_names[i] == name)
@@ -108,7 +115,9 @@ module sar_adc_model #(
     // Index 0 of the comparator figures is slow mode, 1 fast mode. The
     // thresholds are the comparator's own input (its inp minus inn, which is
     // top_n minus top_p here) at which the decision turns, with the decision
-    // latch holding 0 or 1 beforehand.
+    // latch holding 0 or 1 beforehand. A file may hold one mode's figures
+    // only, and the model then stops if asked to convert in the other.
+    bit  mode_known      [0:1];
     real threshold_held0 [0:1];
     real threshold_held1 [0:1];
     real noise_rms       [0:1];
@@ -144,6 +153,10 @@ module sar_adc_model #(
         return worst;
     endfunction
 
+    function automatic string mode_name(input int index);
+        return index == 1 ? "fast" : "slow";
+    endfunction
+
     function automatic real abs_real(input real x);
         return x < 0.0 ? -x : x;
     endfunction
@@ -152,14 +165,16 @@ module sar_adc_model #(
         return a > b ? a : b;
     endfunction
 
-    // Offset and hysteresis, 4.5 sigma of noise in the worse mode, the DAC's
-    // deviation and the quantisation, in LSB at the input
+    // Offset and hysteresis, 4.5 sigma of noise in the worse mode of the
+    // file, the DAC's deviation and the quantisation, in LSB at the input
     function automatic real error_bound_lsb(input real reference);
         real comparator_lsb, comparator_v;
         comparator_lsb = alpha * 2.0 * reference / 1024.0;
-        comparator_v   = max_real(
-            max_real(abs_real(threshold_held0[0]), abs_real(threshold_held1[0])) + 4.5 * noise_rms[0],
-            max_real(abs_real(threshold_held0[1]), abs_real(threshold_held1[1])) + 4.5 * noise_rms[1]);
+        comparator_v   = 0.0;
+        for (int m = 0; m < 2; m++)
+            if (mode_known[m])
+                comparator_v = max_real(comparator_v,
+                    max_real(abs_real(threshold_held0[m]), abs_real(threshold_held1[m])) + 4.5 * noise_rms[m]);
         return 0.5 + dac_deviation_lsb() + comparator_v / comparator_lsb;
     endfunction
 
@@ -171,18 +186,27 @@ module sar_adc_model #(
             noise_seed = 1;
         noiseless = $test$plusargs("model_noiseless");
 
-        threshold_held0[1] = param("cmp_threshold_held0_fast");
-        threshold_held1[1] = param("cmp_threshold_held1_fast");
-        threshold_held0[0] = param("cmp_threshold_held0_slow");
-        threshold_held1[0] = param("cmp_threshold_held1_slow");
-        noise_rms[1]       = param("cmp_noise_fast");
-        noise_rms[0]       = param("cmp_noise_slow");
-        if (noiseless) begin
-            noise_rms[0] = 0.0;
-            noise_rms[1] = 0.0;
+        // a mode with any comparator figure must have all four
+        for (int m = 0; m < 2; m++) begin
+            string name;
+            name = mode_name(m);
+            mode_known[m] = has_param({"cmp_threshold_held0_", name}) || has_param({"cmp_threshold_held1_", name})
+                            || has_param({"cmp_noise_", name}) || has_param({"cmp_delay_", name});
+            threshold_held0[m] = 0.0;
+            threshold_held1[m] = 0.0;
+            noise_rms[m]       = 0.0;
+            delay_ns[m]        = 0.0;
+            if (mode_known[m]) begin
+                threshold_held0[m] = param({"cmp_threshold_held0_", name});
+                threshold_held1[m] = param({"cmp_threshold_held1_", name});
+                noise_rms[m]       = param({"cmp_noise_", name});
+                delay_ns[m]        = 1e9 * param({"cmp_delay_", name});
+                if (noiseless)
+                    noise_rms[m] = 0.0;
+            end
         end
-        delay_ns[1]        = 1e9 * param("cmp_delay_fast");
-        delay_ns[0]        = 1e9 * param("cmp_delay_slow");
+        if (!mode_known[0] && !mode_known[1])
+            $fatal(1, "sar_adc_model: %s has comparator figures of neither mode", param_file);
 
         for (int level = 0; level < LEVELS; level++) begin
             level_name = $sformatf("r_gate_%0dv%0d", level / 10, level % 10);
@@ -213,8 +237,8 @@ module sar_adc_model #(
         c_total_n = c_array_n + c_att_n + c_par_n;
         alpha     = (c_array_p / c_total_p + c_array_n / c_total_n) / 2.0;
 
-        for (int mode = 0; mode < 2; mode++)
-            if (noise_rms[mode] < 0.0 || delay_ns[mode] <= 0.0)
+        for (int m = 0; m < 2; m++)
+            if (mode_known[m] && (noise_rms[m] < 0.0 || delay_ns[m] <= 0.0))
                 $fatal(1, "sar_adc_model: negative noise or delay in %s", param_file);
         for (int level = 0; level < LEVELS; level++)
             if (r_gate[level] <= 0.0)
@@ -427,6 +451,9 @@ module sar_adc_model #(
         if (cmp_en && en_logic) begin
             high_time = $realtime - last_rise;
             mode      = speed ? 1 : 0;
+            if (!mode_known[mode])
+                $fatal(1, "sar_adc_model: %s has no comparator figures of %s mode, which this conversion runs in",
+                       param_file, mode_name(mode));
             top_p     = top_voltage(plate_p, dac_p, 1'b0, 1'b0);
             top_n     = top_voltage(plate_n, dac_n, 1'b1, 1'b1);
             threshold = cmp ? threshold_held1[mode] : threshold_held0[mode];

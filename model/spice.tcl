@@ -124,7 +124,8 @@ proc run_deck {name} {
 # ----------------------------------------------------------------------------
 # Model
 # ----------------------------------------------------------------------------
-# The corner's parameter file, written by the block runs into the run folder
+# The corner's parameter file, written by the block runs into the run folder.
+# The options go to params.tcl as given (--nominal, --speed 0|1).
 proc corner_params {args} {
     set params [file join $::run_dir model.params]
     if {[catch {exec tclsh [file join $::root model params.tcl] $params {*}$args >@ stdout 2>@ stderr}]} {

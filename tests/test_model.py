@@ -141,6 +141,20 @@ def test_missing_key_stops_the_run(model, tmp_path):
     assert "no parameter cmp_noise_slow" in result.stdout + result.stderr
 
 
+def test_one_mode_converts_in_that_mode(model, tmp_path):
+    slow = {f"cmp_{name}_slow": None for name in ("threshold_held0", "threshold_held1", "noise", "delay")}
+    result, pairs = run_dc(model, tmp_path, ideal_parameters(**slow), speed=1)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert [code for code, _ in pairs] == [codes.ideal_code(value) for value in INPUTS]
+
+
+def test_conversion_in_a_missing_mode_stops_the_run(model, tmp_path):
+    fast = {f"cmp_{name}_fast": None for name in ("threshold_held0", "threshold_held1", "noise", "delay")}
+    result, _ = run_dc(model, tmp_path, ideal_parameters(**fast), speed=1)
+    assert result.returncode != 0
+    assert "no comparator figures of fast mode" in result.stdout + result.stderr
+
+
 def test_unparsed_line_stops_the_run(model, tmp_path):
     result, _ = run_dc(model, tmp_path, ideal_parameters(), extra_lines=["c_par_n 20e-15 fF"])
     assert result.returncode != 0
