@@ -128,6 +128,7 @@ module sar_adc_model #(
     real c_att_p, c_att_n, c_par_p, c_par_n;
     real leak_p          [0:LEAK_LEVELS-1];
     real leak_n          [0:LEAK_LEVELS-1];
+    bit  leaking;
     real c_array_p, c_array_n, c_total_p, c_total_n;
     real alpha;
     int  noise_seed;
@@ -222,9 +223,12 @@ module sar_adc_model #(
         c_par_p = param("c_par_p");
         c_par_n = param("c_par_n");
 
+        leaking = 1'b0;
         for (int level = 0; level < LEAK_LEVELS; level++) begin
             leak_p[level] = param($sformatf("i_leak_p_%03dmv", 25 * level));
             leak_n[level] = param($sformatf("i_leak_n_%03dmv", 25 * level));
+            if (leak_p[level] != 0.0 || leak_n[level] != 0.0)
+                leaking = 1'b1;
         end
 
         c_array_p = 0.0;
@@ -402,7 +406,9 @@ module sar_adc_model #(
         return below_current + (position - below) * (above_current - below_current);
     endfunction
 
-    // Leakage through the hold, at the top voltage of the trial in force
+    // Leakage through the hold, at the top voltage of the trial in force.
+    // A file without leakage skips the loop, whose every step would add
+    // exactly zero.
     real leak_top_p, leak_top_n;
 
     initial begin
@@ -413,7 +419,7 @@ module sar_adc_model #(
     always @(negedge sample) begin
         leak_charge_p = 0.0;
         leak_charge_n = 0.0;
-        while (!sample && en_logic) begin
+        while (leaking && !sample && en_logic) begin
             #(LEAK_STEP_NS);
             leak_top_p = top_voltage(plate_p, dac_p, 1'b0, 1'b0);
             leak_top_n = top_voltage(plate_n, dac_n, 1'b1, 1'b1);
