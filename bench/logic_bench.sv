@@ -48,10 +48,11 @@ module logic_bench;
     logic [9:0] code;
     logic       valid;
 
-    // The tracking step is ten times the model's default, for a run ten
-    // times shorter. The plates settle fully within a sampling phase with
-    // either step.
-    sar_adc_model #(.SOURCE_OHM(500.0), .STEP_NS(0.1)) dut (
+    // The tracking step is a hundred times the model's default. The ideal
+    // parameters give a gate resistance that does not vary with the level,
+    // so each step is the exact RC response to a held input, and the plates
+    // settle fully within a sampling phase with either step.
+    sar_adc_model #(.SOURCE_OHM(500.0), .STEP_NS(1.0)) dut (
         .vinp  (vinp),
         .vinn  (vinn),
         .vref  (vref),

@@ -570,17 +570,19 @@ in the physical flow is vdd_logic.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 bench/logic_bench.sv is a self-checking testbench around the model in
-Icarus, with the model's parameters from the block runs at tt. It checks
-every code against the ideal code of the held input within the model's own
-error bound, the trial and decision registers bit for bit against the
-comparator's decisions, valid exactly once a conversion, en dropped in each
-of the twelve cycles and as a pulse shorter than a period (no valid on an
-interrupted conversion, and the next conversion correct), rst_n asserted on
-both clock edges of every cycle, code at 0 from a wake until the first
-valid, and changes of speed and clock period between conversions. The
-reset test starts with every input unknown and counts the output bits that
-are X or Z once rst_n has been asserted. The results of the CI run are given
-in the table below.
+Icarus. The model takes the ideal parameters of model/ideal.params (no
+comparator offset or noise, binary capacitor weights, and the budgeted
+delays and gate resistance), so no block is simulated and the model's error
+bound is the half LSB of quantisation. The bench checks every code against
+the ideal code of the held input within that bound, the trial and decision
+registers bit for bit against the comparator's decisions, valid exactly
+once a conversion, en dropped in each of the twelve cycles and as a pulse
+shorter than a period (no valid on an interrupted conversion, and the next
+conversion correct), rst_n asserted on both clock edges of every cycle,
+code at 0 from a wake until the first valid, and changes of speed and
+clock period between conversions. The reset test starts with every input
+unknown and counts the output bits that are X or Z once rst_n has been
+asserted. The results of the CI run are given in the table below.
 
 .. list-table::
    :header-rows: 1

@@ -69,9 +69,10 @@ def model(tmp_path_factory):
     return vvp
 
 
-def run_dc(model, folder, values, speed=1, extra_lines=()):
-    params = folder / "model.params"
-    write_parameters(params, values, extra_lines)
+def run_dc(model, folder, values, speed=1, extra_lines=(), params=None):
+    if params is None:
+        params = folder / "model.params"
+        write_parameters(params, values, extra_lines)
     inputs = folder / "inputs.txt"
     inputs.write_text("".join(f"{value}\n" for value in INPUTS))
     record = folder / "codes.txt"
@@ -99,6 +100,13 @@ def test_ideal_model_gives_ideal_codes(model, tmp_path, speed):
     assert [code for code, _ in pairs] == [codes.ideal_code(value) for value in INPUTS]
     for (_, sampled), value in zip(pairs, INPUTS):
         assert sampled == pytest.approx(value, abs=1e-5)
+
+
+@pytest.mark.parametrize("speed", [1, 0])
+def test_project_ideal_parameters_give_ideal_codes(model, tmp_path, speed):
+    result, pairs = run_dc(model, tmp_path, None, speed, params=os.path.join(ROOT, "model", "ideal.params"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert [code for code, _ in pairs] == [codes.ideal_code(value) for value in INPUTS]
 
 
 def test_offset_moves_the_codes(model, tmp_path):
