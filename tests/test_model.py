@@ -69,9 +69,10 @@ def model(tmp_path_factory):
     return vvp
 
 
-def run_dc(model, folder, values, speed=1, extra_lines=()):
-    params = folder / "model.params"
-    write_parameters(params, values, extra_lines)
+def run_dc(model, folder, values, speed=1, extra_lines=(), params=None):
+    if params is None:
+        params = folder / "model.params"
+        write_parameters(params, values, extra_lines)
     inputs = folder / "inputs.txt"
     inputs.write_text("".join(f"{value}\n" for value in INPUTS))
     record = folder / "codes.txt"
@@ -99,6 +100,13 @@ def test_ideal_model_gives_ideal_codes(model, tmp_path, speed):
     assert [code for code, _ in pairs] == [codes.ideal_code(value) for value in INPUTS]
     for (_, sampled), value in zip(pairs, INPUTS):
         assert sampled == pytest.approx(value, abs=1e-5)
+
+
+@pytest.mark.parametrize("speed", [1, 0])
+def test_project_ideal_parameters_give_ideal_codes(model, tmp_path, speed):
+    result, pairs = run_dc(model, tmp_path, None, speed, params=os.path.join(ROOT, "model", "ideal.params"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert [code for code, _ in pairs] == [codes.ideal_code(value) for value in INPUTS]
 
 
 def test_offset_moves_the_codes(model, tmp_path):
@@ -139,6 +147,20 @@ def test_missing_key_stops_the_run(model, tmp_path):
     result, _ = run_dc(model, tmp_path, ideal_parameters(cmp_noise_slow=None))
     assert result.returncode != 0
     assert "no parameter cmp_noise_slow" in result.stdout + result.stderr
+
+
+def test_one_mode_converts_in_that_mode(model, tmp_path):
+    slow = {f"cmp_{name}_slow": None for name in ("threshold_held0", "threshold_held1", "noise", "delay")}
+    result, pairs = run_dc(model, tmp_path, ideal_parameters(**slow), speed=1)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert [code for code, _ in pairs] == [codes.ideal_code(value) for value in INPUTS]
+
+
+def test_conversion_in_a_missing_mode_stops_the_run(model, tmp_path):
+    fast = {f"cmp_{name}_fast": None for name in ("threshold_held0", "threshold_held1", "noise", "delay")}
+    result, _ = run_dc(model, tmp_path, ideal_parameters(**fast), speed=1)
+    assert result.returncode != 0
+    assert "no comparator figures of fast mode" in result.stdout + result.stderr
 
 
 def test_unparsed_line_stops_the_run(model, tmp_path):
