@@ -1,10 +1,11 @@
-comparator_offset: input offset and hysteresis of one sample by binary search
+comparator_offset: input offset of one sample by binary search
 * ============================================================================
-* comparator_offset.sp   offset and hysteresis, search from both latch states
+* comparator_offset.sp   input offset by binary search
 * ============================================================================
 * The offset is the differential input (top_p minus top_n) at which the
-* decision changes sign. It is searched once with the decision latch holding
-* 0 and once holding 1 before the evaluation, as after a previous decision.
+* decision changes sign, searched with the decision latch holding 0 before
+* the evaluation. The search from the other state differs from it by twice
+* the hysteresis, which comparator_hysteresis bounds at every corner.
 
 .param speed  = 1
 .param tfirst = 2n
@@ -50,12 +51,12 @@ XDL   outn outp cmp cmp_b vdd 0 decision_latch
 * ----------------------------------------------------------------------------
 * Latch preset
 * ----------------------------------------------------------------------------
-* Two series NMOS pull cmp or cmp_b low until tpre, well before the clock
-* rises. VHOLD0 and VHOLD1 select the state by their dc level, which alter
-* can change without a reset.
+* Two series NMOS pull cmp low until tpre, well before the clock rises. The
+* pair on cmp_b stays off and is kept so that every device takes the same
+* mismatch draw as in comparator_hysteresis.
 VWIN   win    0 pwl(0 {vdd} {tpre} {vdd} {tpre+100p} 0)
-VHOLD0 hold0  0 dc 0
-VHOLD1 hold1  0 dc 0
+VHOLD0 hold0  0 {vdd}
+VHOLD1 hold1  0 0
 XMW0   cmp    win   pre0  0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMH0   pre0   hold0 0     0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMW1   cmp_b  win   pre1  0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -79,101 +80,80 @@ set tcheck = $&tcheck
 
 * destroy all clears every vector after each run, so the search keeps its
 * state in shell variables
-foreach held 0 1
-  let preset = $held*$vsupply
-  alter vhold1 dc = preset
-  let preset = (1 - $held)*$vsupply
-  alter vhold0 dc = preset
 
-  * the trial inputs: bracket ends, halvings, then the check either side
-  set low = -25e-3
-  set high = 25e-3
-  set good = 1
-  set start_state = -1
-  let count = 0
-  set step = 0
-  repeat 16
-    if $step eq 0
-      let trial = $high
-    end
-    if $step eq 1
-      let trial = $low
-    end
-    if ($step ge 2) and ($step le 13)
-      let trial = ($low + $high)/2
-    end
-    if $step eq 14
-      let trial = ($low + $high)/2 + 0.2e-3
-    end
-    if $step eq 15
-      let trial = ($low + $high)/2 - 0.2e-3
-    end
-    set trial = "$&trial"
-    let half = $trial/2
-    alter vhalfp dc = half
-    alter vhalfn dc = half
-    tran 10p $tstop
-    let last = length(v(outp)) - 1
-    let decision = v(outp)[last] - v(outn)[last]
-    set decision = "$&decision"
-    meas tran start_state find v(cmp) at=$tcheck
-    if $step eq 0
-      set start_state = "$&start_state"
-    end
-    destroy all
+* the trial inputs: bracket ends, halvings, then the check either side
+set low = -25e-3
+set high = 25e-3
+set good = 1
+set start_state = -1
+let count = 0
+set step = 0
+repeat 16
+  if $step eq 0
+    let trial = $high
+  end
+  if $step eq 1
+    let trial = $low
+  end
+  if ($step ge 2) and ($step le 13)
+    let trial = ($low + $high)/2
+  end
+  if $step eq 14
+    let trial = ($low + $high)/2 + 0.2e-3
+  end
+  if $step eq 15
+    let trial = ($low + $high)/2 - 0.2e-3
+  end
+  set trial = "$&trial"
+  let half = $trial/2
+  alter vhalfp dc = half
+  alter vhalfn dc = half
+  tran 10p $tstop
+  let last = length(v(outp)) - 1
+  let decision = v(outp)[last] - v(outn)[last]
+  set decision = "$&decision"
+  meas tran start_state find v(cmp) at=$tcheck
+  if $step eq 0
+    set start_state = "$&start_state"
+  end
+  destroy all
 
-    if ($step eq 0) and ($decision le 0)
-      set good = 0
-    end
-    if ($step eq 1) and ($decision ge 0)
-      set good = 0
-    end
-    if ($step ge 2) and ($step le 13)
-      if $decision gt 0
-        set high = "$trial"
-      else
-        set low = "$trial"
-      end
-    end
-    if ($step eq 14) and ($decision le 0)
-      set good = 0
-    end
-    if ($step eq 15) and ($decision ge 0)
-      set good = 0
-    end
-    let count = $step + 1
-    set step = "$&count"
+  if ($step eq 0) and ($decision le 0)
+    set good = 0
   end
-
-  if $good eq 0
-    echo "Error: no sign change within +-25 mV, or none either side of the result, held $held"
-    quit 1
+  if ($step eq 1) and ($decision ge 0)
+    set good = 0
   end
-
-  * the preset must have held the state at the start of the run
-  let wrong = ($held*$vsupply - $start_state)
-  if abs(wrong) gt $vsupply/2
-    echo "Error: the decision latch did not start in the preset state, held $held"
-    quit 1
+  if ($step ge 2) and ($step le 13)
+    if $decision gt 0
+      set high = "$trial"
+    else
+      set low = "$trial"
+    end
   end
-  let offset = 1e3*($low + $high)/2
-  if $held eq 0
-    set offset_held0 = "$&offset"
-  else
-    set offset_held1 = "$&offset"
+  if ($step eq 14) and ($decision le 0)
+    set good = 0
   end
+  if ($step eq 15) and ($decision ge 0)
+    set good = 0
+  end
+  let count = $step + 1
+  set step = "$&count"
 end
 
-let offset_held0_mv = $offset_held0
-let offset_held1_mv = $offset_held1
-let offset_mv = (offset_held0_mv + offset_held1_mv)/2
-let hysteresis_signed_mv = (offset_held0_mv - offset_held1_mv)/2
-let hysteresis_mv = abs(hysteresis_signed_mv)
-echo "offset_held0_mv = $&offset_held0_mv"
-echo "offset_held1_mv = $&offset_held1_mv"
+if $good eq 0
+  echo "Error: no sign change within +-25 mV, or none either side of the result"
+  quit 1
+end
+
+* the preset must have held 0 at the start of the run
+if abs($start_state) gt $vsupply/2
+  echo "Error: the decision latch did not start in the preset state"
+  quit 1
+end
+
+let offset_mv = 1e3*($low + $high)/2
 echo "offset_mv = $&offset_mv"
-echo "hysteresis_signed_mv = $&hysteresis_signed_mv"
-echo "hysteresis_mv = $&hysteresis_mv"
 quit
 .endc
 .end

@@ -56,7 +56,7 @@ proc keep {name value unit} {
 # ----------------------------------------------------------------------------
 foreach {mode speed} {fast 1 slow 0} {
     write_deck offset_$mode "model_params: comparator threshold, $mode mode" \
-        $header [bench_body comparator_offset $speed]
+        $header [bench_body comparator_hysteresis $speed]
     set log [run_deck offset_$mode]
     keep cmp_threshold_held0_$mode [expr {1e-3 * [figure $log offset_held0_mv]}] V
     keep cmp_threshold_held1_$mode [expr {1e-3 * [figure $log offset_held1_mv]}] V
