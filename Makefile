@@ -131,7 +131,8 @@ signoff: all
 # make -j runs the benches side by side.
 CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_cold_low_bcs,ff_hot_high_wcs
 CROSSING_BENCHES := comparator_delay comparator_hysteresis comparator_noise \
-                    top_settle sampler_stress top_floor logic_wake adc_wake
+                    top_settle sampler_stress top_floor logic_rail logic_wake \
+                    adc_wake
 
 crossings: all $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
 	@grep -h "^row \|Error\|error" $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
