@@ -146,7 +146,7 @@ CROSSING_BENCHES := comparator_delay comparator_hysteresis comparator_noise \
                     adc_wake
 
 crossings: all $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
-	@grep -h "^row \|Error\|error" $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
+	@grep -h "^row \|^comparator_hysteresis \|Error\|error" $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
 
 CROSSING_AT := speed=1
 build/crossings/comparator_hysteresis.log: CROSSING_AT := speed=0,1

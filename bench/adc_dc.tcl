@@ -67,6 +67,12 @@ if {[llength $transistor_codes] != 8} {
 # neither has the model. The inputs are the deck's own parameters d1 to d8.
 set params [corner_params --nominal --speed $speed]
 
+# The threshold search of those block runs, from both latch states, is the
+# comparator_hysteresis bench at this corner and mode, so its figure is
+# given here rather than simulated again.
+set mode [expr {$speed ? "fast" : "slow"}]
+puts "hysteresis_mv = [figure [read_text [file join $run_dir offset_$mode.log]] hysteresis_mv]"
+
 set dc_lines {}
 set bench_text [read_text [file join $root bench adc_dc.sp]]
 for {set index 1} {$index <= 8} {incr index} {
