@@ -376,9 +376,9 @@ module sar_adc_model #(
     // The dummy unit b0 is driven to 0 on the P side and to vref on the N side.
     real leak_charge_p, leak_charge_n;
 
-    function automatic real top_voltage(input real plate, input logic [9:0] bits, input logic dummy,
-                                        input logic side_n);
-        real charge, total;
+    function automatic real dac_charge(input real plate, input logic [9:0] bits, input logic dummy,
+                                       input logic side_n);
+        real charge;
         charge = 0.0;
         for (int k = 0; k < PLATES; k++) begin
             real level, c_k;
@@ -386,9 +386,17 @@ module sar_adc_model #(
             c_k   = side_n ? c_bit_n[k] : c_bit_p[k];
             charge += c_k * (level - plate);
         end
+        return charge;
+    endfunction
+
+    function automatic real plate_top(input real charge, input logic side_n);
         charge += side_n ? leak_charge_n : leak_charge_p;
-        total = side_n ? c_total_n : c_total_p;
-        return vcm_held + charge / total;
+        return vcm_held + charge / (side_n ? c_total_n : c_total_p);
+    endfunction
+
+    function automatic real top_voltage(input real plate, input logic [9:0] bits, input logic dummy,
+                                        input logic side_n);
+        return plate_top(dac_charge(plate, bits, dummy, side_n), side_n);
     endfunction
 
     function automatic real leak_current(input real top, input logic side_n);
@@ -408,8 +416,11 @@ module sar_adc_model #(
 
     // Leakage through the hold, at the top voltage of the trial in force.
     // A file without leakage skips the loop, whose every step would add
-    // exactly zero.
+    // exactly zero. The plates hold still, so the bits' charge is summed
+    // again only when a bit or vref changes.
     real leak_top_p, leak_top_n;
+    real held_charge_p, held_charge_n, held_vref;
+    logic [9:0] held_bits_p, held_bits_n;
 
     initial begin
         leak_charge_p = 0.0;
@@ -419,10 +430,19 @@ module sar_adc_model #(
     always @(negedge sample) begin
         leak_charge_p = 0.0;
         leak_charge_n = 0.0;
+        held_bits_p   = 'x;
+        held_bits_n   = 'x;
         while (leaking && !sample && en_logic) begin
             #(LEAK_STEP_NS);
-            leak_top_p = top_voltage(plate_p, dac_p, 1'b0, 1'b0);
-            leak_top_n = top_voltage(plate_n, dac_n, 1'b1, 1'b1);
+            if (dac_p !== held_bits_p || dac_n !== held_bits_n || vref != held_vref) begin
+                held_bits_p   = dac_p;
+                held_bits_n   = dac_n;
+                held_vref     = vref;
+                held_charge_p = dac_charge(plate_p, dac_p, 1'b0, 1'b0);
+                held_charge_n = dac_charge(plate_n, dac_n, 1'b1, 1'b1);
+            end
+            leak_top_p = plate_top(held_charge_p, 1'b0);
+            leak_top_n = plate_top(held_charge_n, 1'b1);
             leak_charge_p += leak_current(leak_top_p, 1'b0) * LEAK_STEP_NS * 1e-9;
             leak_charge_n += leak_current(leak_top_n, 1'b1) * LEAK_STEP_NS * 1e-9;
         end
