@@ -122,18 +122,21 @@ conversion: all
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at speed=$(SPEED)
 
-# Every configuration in signoff/ runs whatever the verdict of the one
-# before, and the target fails if any does. The converter's runs come first
-# because they are the longest.
-SIGNOFF_CONFIGS := signoff/adc.toml \
-                   $(filter-out signoff/adc.toml %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+# Every configuration in signoff/ runs whatever the verdict of another, and
+# the target fails if any does. They run side by side, so the drawn blocks'
+# short runs fill the cores beside the converter's instead of following it,
+# and make prints the whole output of each as it ends.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+SIGNOFF_RUNS    := $(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_CONFIGS))
 
 signoff: all
-	status=0; \
-	for config in $(SIGNOFF_CONFIGS); do \
-	    signoff run $$config || status=1; \
-	done; \
-	exit $$status
+	$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
+
+.PHONY: $(SIGNOFF_RUNS)
+# The faults' builds run make in a copy of the project, which must not join
+# this make's jobs.
+$(SIGNOFF_RUNS): signoff-%:
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml
 
 # ----------------------------------------------------------------------------
 # Runs outside CI
