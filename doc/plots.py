@@ -39,7 +39,7 @@ def figure(width=4.2, height=2.8):
 # ----------------------------------------------------------------------------
 
 def dc_errors(run, speed):
-    path = os.path.join(run, "spec", "adc_dc", f"tt_speed_{speed}", "post.log")
+    path = os.path.join(run, "spec", "adc_dc", f"tt_speed_{speed}", "command.log")
     if not os.path.isfile(path):
         raise RecordMissing(path)
     with open(path) as handle:

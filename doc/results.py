@@ -19,7 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VIEWS = {
     "model_sndr":      "model, parameters from transistor runs",
     "model_agreement": "model and transistors",
-    "logic_bench":     "model and RTL in Icarus",
+    "logic_bench":     "model on ideal parameters and RTL in Icarus",
     "logic_reset":     "RTL in Icarus",
     "flow_violations": "routed layout",
     "flow_setup_slow": "routed layout",
