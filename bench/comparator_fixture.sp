@@ -3,8 +3,11 @@
 * ============================================================================
 * The including deck sets speed and defines the sources VHOLD0 and VHOLD1.
 
+* A fast-mode decision near the threshold ends within 3 ns at slow_cold,
+* and a slow-mode one can take twice that, so the evaluation window
+* follows the mode.
 .param tfirst = 2n
-.param teval  = 10n
+.param teval  = {speed > 0.5 ? 5n : 10n}
 .param tstop  = {tfirst + teval}
 .param tpre   = 1.2n
 
