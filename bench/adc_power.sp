@@ -1,9 +1,11 @@
-adc_power: analog power over four full-scale conversions
+adc_power: analog power over full-scale conversions of both signs
 * ============================================================================
 * adc_power.sp   vdd, vref and vcm power at full-scale inputs
 * ============================================================================
 * Inputs alternate between -0.97 V and +0.97 V, the most that the DAC and
-* the sampler draw. The first conversion after enable is left out.
+* the sampler draw. The first conversion after enable is left out, and the
+* mean is taken over one conversion of each sign, because further pairs
+* repeat the same two operating points.
 
 .include $ROOT/netlist/sar_logic_cosim.sp
 .include $ROOT/netlist/sar_adc.sp
@@ -12,18 +14,14 @@ adc_power: analog power over four full-scale conversions
 .param full = 0.969727
 .param s1 = {tfirst + 6*tclk}
 .param s2 = {s1 + tconv}
-.param s3 = {s2 + tconv}
-.param s4 = {s3 + tconv}
 .param ramp = 10n
 .param tfrom = {tfirst + tconv}
-.param tto   = {tfirst + 5*tconv}
+.param tto   = {tfirst + 3*tconv}
 
 VINP vinp 0 pwl(0 {0.5-full/2} {s1} {0.5-full/2} {s1+ramp} {0.5+full/2} {s2} {0.5+full/2}
-+ {s2+ramp} {0.5-full/2} {s3} {0.5-full/2} {s3+ramp} {0.5+full/2} {s4} {0.5+full/2}
-+ {s4+ramp} {0.5-full/2})
++ {s2+ramp} {0.5-full/2})
 VINN vinn 0 pwl(0 {0.5+full/2} {s1} {0.5+full/2} {s1+ramp} {0.5-full/2} {s2} {0.5-full/2}
-+ {s2+ramp} {0.5+full/2} {s3} {0.5+full/2} {s3+ramp} {0.5-full/2} {s4} {0.5-full/2}
-+ {s4+ramp} {0.5+full/2})
++ {s2+ramp} {0.5+full/2})
 VEN  en_source 0 pwl(0 0 {ten} 0 {ten+200p} {vdd})
 
 * ----------------------------------------------------------------------------
