@@ -3,9 +3,9 @@
 * ============================================================================
 * The including deck sets speed and defines the sources VHOLD0 and VHOLD1.
 
-* A fast-mode decision near the threshold ends within 3 ns at slow_cold,
-* and a slow-mode one can take twice that, so the evaluation window
-* follows the mode.
+* The delay at 1 mV is at most 1.6 ns in fast mode at the corners and
+* reaches 4.7 ns in slow mode at ss, 1.08 V and 85 C, so the window
+* follows the mode and leaves room for a decision near the threshold.
 .param tfirst = 2n
 .param teval  = {speed > 0.5 ? 5n : 10n}
 .param tstop  = {tfirst + teval}
