@@ -26,6 +26,9 @@ VIEWS = {
     "flow_setup_fast": "routed layout",
     "flow_hold_slow":  "routed layout",
     "flow_hold_fast":  "routed layout",
+    "logic_rail_margin":   "schematic, logic on kit cells",
+    "logic_rail_droop":    "schematic, logic on kit cells",
+    "logic_wake_sequence": "schematic, logic on kit cells",
 }
 # Rows of commands that no corner bears on, and where each one is judged
 PLACES = {
