@@ -174,15 +174,16 @@ the devices it takes.
 4.2 Results
 ~~~~~~~~~~~
 
-Every figure below comes from the CI run at e1e87dc (``.ci/run`` on a
+Every figure below comes from the CI run at 24e1aa0 (``.ci/run`` on a
 clean clone, ``signoff run`` on each configuration in signoff/). The
 comparator, the sampler and the top switch are simulated from their
 extracted layouts (Magic, wiring capacitance) in every transistor bench,
 and every other analog block from its schematic with junction areas and
 estimated wire loads. The whole converter runs its logic in Icarus through
-d_cosim, and logic_wake runs the synthesised logic on the kit's cells. The
-model rows run the timed real-number model of section 8 with parameters
-from transistor runs of the blocks at the same corner. Rows whose text is
+d_cosim, and logic_wake and logic_rail run the synthesised logic on the
+kit's cells. The model rows run the timed real-number model of section 8
+with parameters from transistor runs of the blocks at the same corner,
+and the logic bench runs it on ideal parameters (section 9.1). Rows whose text is
 not the specification's are the project's own. The noise row is an
 estimate from .noise over the preamp's integration window, because ngspice
 has no periodic noise analysis.
@@ -194,11 +195,8 @@ The table above is written by doc/results.py, and the figures of sections
 
 The sampler's device voltage misses the project's own aim of 1.32 V at
 fast_hot (1.41 V) and is printed as unmet after three recorded attempts
-(Design failures, section 5.4). Its row reads "error" in this run because
-its out_of_reach key named the attempts in words instead of the record
-files that signoff reads; the records are now in records/out_of_reach/.
-The rows at the kit's safe operating limit of 1.6 V are met at every
-corner. Every other row is met.
+(Design failures, section 5.4). The rows at the kit's safe operating
+limit of 1.6 V are met at every corner. Every other row is met.
 
 The figure below shows the code error of the eight DC inputs at tt in both
 modes (adc_dc, the CI run). The first input (-0.97 V) reads 1 LSB from
@@ -314,9 +312,11 @@ deliver this charge with the droop that the rest of the chip allows.
 
 No block has a bias current, so the power follows the conversion rate and
 the leakage is what remains in power-down. The figures below are the sum
-of the magnitudes of the mean vdd, vref and vcm powers over four
-conversions at full-scale inputs of alternating sign (adc_power), and the
-sum of the three currents with en low and clk running (adc_powerdown).
+of the magnitudes of the mean vdd, vref and vcm powers over two
+conversions at full-scale inputs of opposite sign after the first
+(adc_power), and the sum of the three currents with en low and clk
+running, averaged over the second microsecond after en falls, after
+conversions of both signs (adc_powerdown).
 
 .. list-table::
    :header-rows: 1
@@ -327,19 +327,19 @@ sum of the three currents with en low and clk running (adc_powerdown).
      - Limit
      - Corner
    * - Fast mode, 2 MS/s
-     - 26.13 µW
+     - 26.06 µW
      - 45 µW
      - tt
    * - Slow mode, 250 kS/s
-     - 3.70 µW
+     - 3.69 µW
      - 8 µW (stretch)
      - tt
    * - Power-down, fast mode clock running
-     - 0.503 µA
+     - 0.502 µA
      - 1 µA
      - fast_hot
    * - Power-down, slow mode clock running
-     - 0.399 µA
+     - 0.398 µA
      - 1 µA
      - fast_hot
 
@@ -427,12 +427,22 @@ time constant is that of the MSB gate into its array at slow_cold.
      - 0.033 ns (at most 0.3 ns)
    * - N+ outside a well within 20 µm of a substrate tie (LU.b)
      - RULES PASS
+   * - Deep n-well reaching vdd through its NWell ring, layout rule script
+     - NWell on vdd
 
 The kit's model of the isolated well's junctions (isolbox, about 0.17 pF
-from cap_bot to vdd) is not in the schematic, because the sign-off tool
-takes no isolbox in a schematic. A copy of the sampler with it, run by
-hand, moved sampler_stress and the tracking time constant by at most 2%
-(Design failures, section 5.5). The item stays in signoff/pending.
+from cap_bot to vdd) is not in the schematic. The sign-off's layout match
+stops on a schematic that holds one ("XISO uses isolbox, which is neither
+a defined subcircuit nor a device of the kit"), and the kit's KLayout deck
+extracts its deep n-well terminal on nBuLay alone. The layout rule script
+therefore follows the deep n-well through its NWell ring, ties, contacts
+and metal to the vdd label, and catches the planted fault that drops the
+ring's tie, which the layout match misses. A copy of the sampler with the
+isolbox, run by hand, moved sampler_stress and the tracking time constant
+by at most 2% (Design failures, sections 5.5 and 5.6). sampler_stress
+gives the forward bias of the well's own junctions with the others, and
+the p-well stays at least 66 mV below the deep n-well (slow_cold). The
+item stays in signoff/pending.
 
 7.3 Top switch
 ~~~~~~~~~~~~~~
@@ -476,7 +486,8 @@ ready by the next rising edge is lost.
 Every parameter comes from transistor runs of the blocks at the corner
 (model/params.tcl, through the command benches): the comparator's
 threshold from both latch states on one fixed mismatch seed, its noise
-estimate and its delay in each mode, the gate resistance at eleven input
+estimate and its delay, all in the mode that the run converts in, the
+gate resistance at eleven input
 levels, and each bit's capacitance, the attenuation capacitor and the
 top-plate parasitic on one fixed mismatch seed of the arrays. The model's
 results are given in the table below.
@@ -491,25 +502,26 @@ results are given in the table below.
      - fast_hot
    * - SNDR, fast mode, 509 cycles in 1024 samples at -0.5 dBFS (dB)
      - 58.07
-     - 58.79
+     - 58.75
      - 57.41
    * - SFDR, same run (dB)
      - 76.82
-     - 76.25
+     - 76.26
      - 75.82
    * - Largest code difference from the transistors on the eight DC inputs,
        fast and slow mode (LSB)
+     - 1 and 1
      - 1 and 0
-     - 0 and 0
      - 1 and 1
 
-The SNDR at slow_cold and every code difference come from the CI run. The
-SNDR at tt and fast_hot come from ``signoff sim signoff/adc.toml
-model_sndr`` on the same revision, because the locked row judges slow_cold
-alone. model_sndr takes its comparator and array parameters on mismatch
-seed 1 and runs the model with its noise. model_match takes them without
-mismatch and runs the model without noise, because the transistor runs of
-adc_dc have neither. The differences of 1 LSB at full scale are described
+The SNDR and SFDR at slow_cold and every code difference come from the CI
+run. The SNDR and SFDR at tt and fast_hot come from ``signoff sim
+signoff/adc.toml model_sndr`` on an earlier revision, before the
+comparator and the sampler were redrawn, because the locked row judges
+slow_cold alone, and were not run again. model_sndr takes its comparator and array parameters on mismatch
+seed 1 and runs the model with its noise. adc_dc takes them without
+mismatch, for the mode of its run, and runs the model without noise,
+because its transistor run has neither. The differences of 1 LSB at full scale are described
 in Design failures, section 7.4.
 
 The model's spectrum at slow_cold in fast mode is shown below (model_sndr,
@@ -789,7 +801,7 @@ is provided, so every offset stays in the codes.
 11 Open items
 -------------
 
-The items that stay open after the CI run at e1e87dc are given in the
+The items that stay open after the CI run at 24e1aa0 are given in the
 table below. Each is printed by CI from signoff/pending.
 
 .. list-table::
@@ -807,19 +819,24 @@ table below. Each is printed by CI from signoff/pending.
      - Missed. The patch changes the schematic, and the delay row simulates
        the unchanged extraction. Only the layout-versus-schematic match
        shows the change.
+   * - Planted fault sampler_ring_tie, against the layout match
+     - Missed, because no device of the schematic reaches the deep n-well.
+       The layout rule script catches the same patch.
+   * - Junctions and tie of the sampler's isolated well
+     - The sign-off's layout match refuses the kit's isolbox in a
+       schematic, and the kit's KLayout deck extracts its deep n-well
+       terminal on nBuLay alone. The junctions are not in the signed-off
+       netlists (a copy with them moved the sampler's figures by at most
+       2%), and the layout rule script checks the tie.
    * - CI time
-     - 189.6 CPU minutes and 1969 s of wall time on 8 cores, against 150
-       CPU minutes and 30 minutes (Design failures, section 1.4).
+     - 149.8 CPU minutes and 1360 s of wall time on 8 cores, against 140
+       CPU minutes and 25 minutes (Design failures, section 1.5).
    * - Model agreement at 0 LSB
      - 1 LSB in five of six cases, the row of 1 LSB met (Design failures,
        section 7.4).
    * - Analog power budget, fast mode
-     - 26.13 µW at tt against the architecture's 26 µW, within the
+     - 26.06 µW at tt against the architecture's 26 µW, within the
        specification's 45 µW.
-   * - Junctions of the sampler's isolated well
-     - Not in the signed-off netlists, because the sign-off tool takes no
-       isolbox in a schematic. A copy with them moved the sampler's figures
-       by at most 2%.
    * - Parts not built
      - The capacitor arrays, the five DAC driver cells and the decision
        latch are not drawn, and the self-timed mode is not built.

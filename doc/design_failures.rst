@@ -94,6 +94,91 @@ its cause and the fix that is now in the sources.
    signoff/adc.toml are listed longest first, so that no long run starts
    late.
 
+1.5 The same operating points simulated twice in CI
+   The CI run at e1e87dc took 189.6 CPU minutes against a budget of 150.
+   Its run folders showed where the time went twice. adc_dc at tt repeated
+   the transistor runs of model_match (864 s). The planted fault
+   short_logic_delay reran the whole logic_wake at three corners (about
+   800 s). logic_bench and its planted fault each ran the block runs of the
+   model at tt (96 s) and 250 s of Icarus, although the logic check reads
+   no analog figure. Every model run characterised the comparator in both
+   modes, while it converts in one. comparator_offset searched from both
+   latch states in each of its 30 samples (744 s), although
+   comparator_hysteresis bounds their difference, and comparator_hysteresis
+   ran the same nominal search as the model's block runs at every corner
+   and mode. adc_powerdown judged the codes of its wake conversion, which
+   adc_wake judges at the same corner.
+
+   Each repeat was removed and its figure compared on the same seeds. The
+   table below gives the runs, all made with signoff sim on one bench at
+   one corner. adc_dc is now one command bench, which runs the deck and
+   then the model at the same corner and mode, and gives the hysteresis
+   of its block runs' threshold search.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 35 35
+
+      * - Change
+        - Figure before and after
+        - CPU time before and after
+      * - comparator_offset from one latch state (tt, 30 samples,
+          extracted comparator)
+        - sigma 3.0902 mV and 3.0898 mV, every sample equal to its search
+          from the latch holding 0
+        - 744 s and 348 s
+      * - logic_rail, the wake alone, for logic_rail_margin
+        - 2.6109, 3.1747 and 2.8845 ns at tt, slow_cold and fast_hot, the
+          figures of logic_wake; the fault gives -2.19, -2.00 and -2.22 ns
+        - about 270 s and 50 s a corner
+      * - logic_bench on model/ideal.params, leakage loop skipped without
+          leakage, 1 ns tracking step
+        - 0 failures and 0 unknown outputs; the fault trial_bit_kept gives
+          4179 failures
+        - 346.5 s and 7.3 s
+      * - params.tcl with --speed (model_sndr, slow_cold)
+        - 58.75 dB, the codes identical byte for byte
+        - 97.2 s and 58.9 s of block runs
+      * - the bits' charge summed once a trial in the model's leakage loop
+          (model_sndr's Icarus run, slow_cold)
+        - the codes identical byte for byte
+        - 100.7 s and 69.0 s
+      * - adc_powerdown with 2 us windows and no wake code (fast_hot)
+        - 0.50294 and 0.50233 uA in fast mode, 0.39854 and 0.39794 uA in
+          slow mode
+        - 338 s and 290 s (fast), 167 s and 162 s (slow)
+      * - adc_dc and model_match in one run (tt, fast mode)
+        - code_diff_lsb 1, dc codes as before
+        - 420 s for adc_dc and about 545 s for model_match (the mean of
+          its six runs) in the CI run at e1e87dc, 463 s in one run
+
+   In logic_bench, 215 s of the 256 s of Icarus went to the leakage loop,
+   which steps every 0.5 ns through each hold, and 38 s to the tracking
+   loop at 0.1 ns. The ideal parameters have no leakage and one gate
+   resistance at every level, where a 1 ns step is the exact response to
+   a held input. The model's own steps are unchanged.
+
+   Three more cuts were made after a CI run at 4da6d9c gave 146.1 CPU
+   minutes. adc_power averages one conversion of each sign after the
+   first, because further pairs repeat the same two operating points
+   (26.13 uW and 26.06 uW in fast mode, 3.696 uW and 3.688 uW in slow
+   mode, 196 s and 210 s a run alone). The fast-mode threshold searches
+   evaluate for 5 ns in place of 10 ns, since the fast-mode delay at 1 mV
+   is at most 1.6 ns at the corners, and the 30 offsets and the fast-mode
+   thresholds at the three corners came out identical. The
+   logic_wake deck with a 1 ns largest step took 231 to 258 s a run
+   against about 250 s, so the step is not its cost and was kept.
+
+   The CI run at 24e1aa0 then took 149.8 CPU minutes and 1360 s of wall
+   time on 8 cores, against 146.1 minutes and 1303 s at 4da6d9c, because
+   the machine ran 10 to 20% slower in the second run. The CPU time thus
+   stays above the budget of 140 minutes by a margin within the machine's
+   spread. What remains is the converter runs that the rows need at
+   their corners (adc_dc 3512 s, adc_wake 2161 s, logic_wake 920 s),
+   whose time goes to evaluating the device models at the clock edges
+   (431 s of 505 s in an adc_dc run at tt, 32,030 timepoints, 25% of
+   them rejected).
+
 2 Netlists and decks
 --------------------
 
@@ -120,6 +205,25 @@ its cause and the fix that is now in the sources.
    With the extracted sampler at fast_hot (run stress_fh), device_v is
    1.407 V and bulk_v 2.115 V, against 1.411 V and 2.174 V on the
    schematic (run stress_fh_schematic).
+
+2.4 An older Icarus first on PATH
+   With /usr/bin first on PATH, make test took the distribution's Icarus
+   12, which stops at the model's line 79 with 'Malformed statement', and
+   10 model tests failed with no word on the version. flow/tool_versions.tcl
+   now checks Icarus, ngspice with its Icarus shim, Yosys with read_slang,
+   Magic, Netgen, KLayout, OpenROAD and tclsh before every build and test,
+   in the Makefile and in .ci/run. With /usr/bin first, make test now stops
+   at "Icarus Verilog (iverilog): found version 12.0 at /usr/bin/iverilog,
+   version 13 or newer is needed".
+
+2.5 A wake deck cut short that stalls in the fault's copy
+   logic_rail was tried with en rising in the first clock period in place
+   of the fifth, which took its run from about 52 s to 32 s with margins
+   within 1 ps of logic_wake's. In the copy with the planted fault
+   short_logic_delay, the run at slow_cold stopped with 'Timestep too
+   small' on clk_in at 38.6 ns, and a fault that crashes its bench is no
+   catch. The deck keeps the fifth period, with which the copy gives a
+   margin at every corner.
 
 3 Comparator
 ------------

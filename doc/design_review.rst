@@ -184,8 +184,8 @@ schematic with the extracted comparator unless the row says otherwise.
      - Two minimum inverters on each comparator output inside the block.
        comparator_offset searches from both latch states with a 12 uV
        step and prints the hysteresis.
-     - comparator_hysteresis (own row, 0.108 mV, every corner, both
-       modes); adc_dc at tt
+     - the hysteresis row (own row, 0.108 mV, every corner, both modes,
+       from adc_dc's block runs); adc_dc at tt
      - Hysteresis 0.49 to 0.53 mV before the fix (30 samples, tt, fast
        mode, schematic), 0.006 mV after it on the schematic, which is half
        the search step, and 0 mV on the extraction at every corner and
@@ -216,7 +216,8 @@ schematic with the extracted comparator unless the row says otherwise.
        error at tt explained in Design failures. The model carries the
        threshold of each latch state, and a code-density record of the
        model shows what eight points cannot.
-     - comparator_hysteresis, adc_dc, model_match, make density
+     - the hysteresis row (from adc_dc's block runs), adc_dc with the
+       model, make density
      - Hysteresis as F1. The one code error left in fast mode at tt is
        traced to a carry about 0.3 LSB closer than ideal at code 15 to 16
        (Design failures, section 1.3). Code density of the model at
@@ -257,7 +258,8 @@ schematic with the extracted comparator unless the row says otherwise.
      - medium
      - About 35 pF of PMOS gate capacitance on vdd_logic, sized at
        fast_hot; en_logic delay sized at slow_cold.
-     - logic_wake (own rows: droop at most 30 mV, margin at least 0 ns)
+     - logic_wake (own row: droop at most 30 mV) and logic_rail (own
+       row: margin at least 0 ns)
      - Droop 22.1 mV at fast_hot, 12.0 mV at slow_cold; margin at least
        2.11 ns (crossing ss, -25 C, 1.32 V)
    * - B3
@@ -266,7 +268,8 @@ schematic with the extracted comparator unless the row says otherwise.
        -0.26 V.
      - medium
      - smp_top, smp_bot and drv_en are gated on en_logic.
-     - logic_wake, adc_wake, adc_powerdown (code after the wake)
+     - logic_wake, adc_wake (adc_powerdown judged the code after its wake
+       until D2)
      - Wake code error 0 LSB after power-down at fast_hot in both modes
    * - B4
      - adc_powerdown with the logic as gates took 16 to 21 minutes a run.
@@ -281,7 +284,7 @@ schematic with the extracted comparator unless the row says otherwise.
      - A static CMOS rail sense trips near half the rail at slow_cold.
      - low
      - en_logic comes from a delay only.
-     - logic_wake (margin)
+     - logic_rail (margin)
      - as B2
 
 4 Review of the model, flow and datasheet landing
@@ -328,7 +331,7 @@ covers it.
        corner, from both latch states. Kickback through the drivers, the
        charge of the opening top switches and the input-dependent delay
        were measured and carried in a copy of the model.
-     - model_match at every corner in both modes
+     - adc_dc (transistors and model) at every corner in both modes
      - The copy still differed by 1 LSB in the three cases and added about
        70 CPU minutes to CI, so it did not land (Design failures, section
        7.4). In the CI run at e1e87dc, 1 LSB at tt in both modes, at slow_cold
@@ -463,3 +466,88 @@ made.
      - LVS of the drawn drivers, the self-timed conversion time row
      - not yet run: the drivers are not drawn and the self-timed mode is
        not built
+
+6 Review of the drawn front-end landing
+---------------------------------------
+
+The landing with the drawn sampler and top switch was reviewed by reading
+the sampler, the top switch, their benches, the structure of CI and a
+rerun of its CI on a clean clone, with short single-block runs. The table
+below gives each finding, its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - D1
+     - A copy of the sampler with the NWell ring's only tie to vdd
+       removed still matched its schematic (49 devices, 16 ports), because
+       no device has a terminal on the deep n-well, and the pending row
+       that blamed the sign-off tool for the missing isolbox was not
+       checked against its help.
+     - medium
+     - The kit's isolbox was put in a copy of the schematic, with its
+       recognition layer and text drawn and the extraction named by the
+       cell's extracted key. The sign-off's layout match refused it ("XISO
+       uses isolbox, which is neither a defined subcircuit nor a device of
+       the kit"), and the kit's KLayout deck extracted its deep n-well
+       terminal on nBuLay alone, so the isolbox is not in the sources and
+       the pending row quotes both. The layout rule script now follows
+       each deep n-well to a labelled net and stands in. sampler_stress
+       prints the well's own junctions.
+     - the planted fault sampler_ring_tie, aimed at the layout match and
+       at the layout rule script; sampler_junction_v
+     - In the CI run at 24e1aa0 the fault is missed by the layout match
+       (listed) and caught by the layout rule script ("NWell reaches no
+       label"); the clean sampler reports "NWell on vdd". Junction bias at
+       most 0.235 V, the well's own junctions reverse-biased by at least
+       66 mV. The isolbox stays a 'tool:' item in signoff/pending
+   * - D2
+     - CI at 185 CPU minutes against 150, with the same operating points
+       simulated twice: adc_dc and model_match at tt, logic_wake rerun by
+       its fault, the block runs of the logic bench, both modes in every
+       model run, both latch states in every offset sample.
+     - medium
+     - adc_dc is one command bench (transistors, then the model), which
+       also gives the hysteresis of its block runs. logic_rail carries the
+       rail margin and its fault, the logic bench runs on ideal parameters
+       written in the project, each model run characterises its own mode,
+       comparator_offset searches from one latch state, and adc_powerdown
+       leaves the wake codes to adc_wake. The configurations run side by
+       side (Design failures, section 1.5).
+     - CI's CPU minutes and wall time, from the run folders and from the
+       user and system time of .ci/run
+     - 149.8 CPU minutes and 1360 s of wall time in the CI run at 24e1aa0
+       (146.1 minutes and 1303 s at 4da6d9c, before the last two cuts),
+       with every row as before. The wall time meets 25 minutes and the
+       CPU time misses 140 minutes, so it stays open (Design failures,
+       section 1.5)
+   * - D3
+     - With /usr/bin first on PATH, make test took Icarus 12, which stops
+       at the model's line 79, and 10 model tests failed.
+     - low
+     - flow/tool_versions.tcl checks the tools and their versions in the
+       Makefile and in .ci/run and names the tool, the version found and
+       the one needed.
+     - make venv test with /usr/bin first on PATH
+     - Stopped with "Icarus Verilog (iverilog): found version 12.0 at
+       /usr/bin/iverilog, version 13 or newer is needed" before any test
+   * - D4
+     - The analog power in fast mode is 26.13 uW against the plan's 26 uW,
+       the model agreement is 1 LSB in five of six cases against the aim
+       of 0, and the redrawn comparator is slower in slow mode (4.71 ns at
+       ss, 1.08 V, 85 C), which no row limits.
+     - low
+     - The two project items stay on the pending list. The slow-mode delay
+       is left for the sizing of the self-timed mode's timeout.
+     - adc_power and adc_dc in CI
+     - 26.06 uW in fast mode and 1 LSB of model agreement in five of six
+       cases in the CI run at 24e1aa0; both stay open. The slow-mode
+       delay has no row yet
+
