@@ -311,12 +311,15 @@ deliver this charge with the droop that the rest of the chip allows.
 -------
 
 No block has a bias current, so the power follows the conversion rate and
-the leakage is what remains in power-down. The figures below are the sum
-of the magnitudes of the mean vdd, vref and vcm powers over two
-conversions at full-scale inputs of opposite sign after the first
-(adc_power), and the sum of the three currents with en low and clk
-running, averaged over the second microsecond after en falls, after
-conversions of both signs (adc_powerdown).
+the leakage is what remains in power-down. The figures below for fast
+and slow mode are analog power: the sum of the magnitudes of the mean
+vdd, vref and vcm powers over two conversions at full-scale inputs of
+opposite sign after the first (adc_power). adc_power runs the logic as
+its d_cosim view, whose core draws no current, so the power of the
+synthesised logic, which the IP draws from vdd in addition, is not
+included. The power-down figures are the sum of the three currents with
+en low and clk running, averaged over the second microsecond after en
+falls, after conversions of both signs (adc_powerdown).
 
 .. list-table::
    :header-rows: 1
@@ -326,11 +329,11 @@ conversions of both signs (adc_powerdown).
      - Result
      - Limit
      - Corner
-   * - Fast mode, 2 MS/s
+   * - Analog power, fast mode, 2 MS/s
      - 26.06 µW
      - 45 µW
      - tt
-   * - Slow mode, 250 kS/s
+   * - Analog power, slow mode, 250 kS/s
      - 3.69 µW
      - 8 µW (stretch)
      - tt

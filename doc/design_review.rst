@@ -550,4 +550,10 @@ below gives each finding, its fix and the run that covers it.
      - 26.06 uW in fast mode and 1 LSB of model agreement in five of six
        cases in the CI run at 24e1aa0; both stay open. The slow-mode
        delay has no row yet
-
+   * - D5
+     - The datasheet's power figures left out the synthesised logic's
+       own supply current.
+     - low
+     - They are named analog power.
+     - Reading adc_power's deck (d_cosim view)
+     - No bench measures the logic's own power

@@ -146,7 +146,8 @@ The comparator's offset sigma is 3.09 mV on its extraction (30 samples,
 tt), within the budget of 4 mV, searched from one latch state, because
 the hysteresis row bounds the other. On the same 30 seeds the search from
 both states gave 3.0902 mV and the search from one 3.0898 mV (Design
-failures, section 1.5). The analog power in fast mode is 26.06 uW, 0.06 uW
+failures, section 1.5). The power in fast mode (analog power, the
+synthesised logic's own power not included) is 26.06 uW, 0.06 uW
 over the architecture's budget of 26 uW and within the specification's
 45 uW. It is now the mean of one conversion of each sign after the first,
 since further pairs repeat the same two operating points (26.13 uW over
