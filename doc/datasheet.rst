@@ -174,8 +174,9 @@ the devices it takes.
 4.2 Results
 ~~~~~~~~~~~
 
-Every figure below comes from the CI run at 24e1aa0 (``.ci/run`` on a
-clean clone, ``signoff run`` on each configuration in signoff/). The
+Every figure below comes from the CI run at 6e6c472 (``.ci/run`` on a
+clean clone, ``signoff run`` on each configuration in signoff/), which
+gave every figure of the run at 24e1aa0 again. The
 comparator, the sampler and the top switch are simulated from their
 extracted layouts (Magic, wiring capacitance) in every transistor bench,
 and every other analog block from its schematic with junction areas and
@@ -804,7 +805,7 @@ is provided, so every offset stays in the codes.
 11 Open items
 -------------
 
-The items that stay open after the CI run at 24e1aa0 are given in the
+The items that stay open after the CI run at 6e6c472 are given in the
 table below. Each is printed by CI from signoff/pending.
 
 .. list-table::
@@ -832,8 +833,10 @@ table below. Each is printed by CI from signoff/pending.
        netlists (a copy with them moved the sampler's figures by at most
        2%), and the layout rule script checks the tie.
    * - CI time
-     - 149.8 CPU minutes and 1360 s of wall time on 8 cores, against 140
-       CPU minutes and 25 minutes (Design failures, section 1.5).
+     - 215.5 CPU minutes and 1928 s of wall time on 8 cores in the CI run
+       at 6e6c472, whose benches are those of 24e1aa0 but for one comment
+       (149.8 CPU minutes and 1360 s there), against 140 CPU minutes and
+       25 minutes (Design failures, section 1.5).
    * - Model agreement at 0 LSB
      - 1 LSB in five of six cases, the row of 1 LSB met (Design failures,
        section 7.4).

@@ -61,12 +61,14 @@ one vcm line inside a substrate tie ring.
 
 ## 2 Results
 
-Every figure below comes from the CI run at 24e1aa0 (`.ci/run` on a clean
+Every figure below comes from the CI run at 6e6c472 (`.ci/run` on a clean
 clone with an empty HOME and the usual PATH, with the project's
 virtual environment made from python3 3.11, `signoff run` on every
-configuration in signoff/), which exited 0 in 1360 s (22.7 minutes) of
-wall time on 8 cores and took 149.8 CPU minutes (user and system time of
-.ci/run and all its children). The comparator, the sampler and the top
+configuration in signoff/), which exited 0 in 1928 s (32.1 minutes) of
+wall time on 8 cores and took 215.5 CPU minutes (user and system time of
+.ci/run and all its children). Its benches differ from those of the run
+at 24e1aa0 by one comment, and it gave every figure of that run again;
+its time is in section 2.4. The comparator, the sampler and the top
 switch are simulated from their extracted layouts (Magic, wiring
 capacitance) in every converter bench, and every other analog block from
 its schematic. The whole converter runs its logic in Icarus through
@@ -80,7 +82,7 @@ doc/results.py from the run's records (report.json and spec/values.csv).
 signoff labels every netlist of a models configuration as a schematic, and
 the View column names the netlists that were actually run.
 
-<!-- written by doc/results.py from the CI run at 24e1aa0 -->
+<!-- written by doc/results.py from the CI run at 6e6c472 -->
 | Row | Limit | Result | Worst at | View | Status |
 | --- | --- | --- | --- | --- | --- |
 | Comparator delay at 1 mV, fast mode, worst corner, extracted | at most 3 ns | 1.58 ns (0.965 to 1.58) | slow_cold speed=1 | extracted | met |
@@ -268,6 +270,15 @@ by side, so the drawn blocks' configurations (DRC, LVS, extraction, their
 rows and faults, under a minute each) share the first minutes with the
 converter's runs. The build, the tests (109 pytest cases, about 51 s) and
 the layout rule script take about 2 minutes before signoff starts.
+
+The CI run at 6e6c472, whose benches differ from those of 24e1aa0 by
+one comment, took 215.5 CPU minutes and 1928 s of wall time on the same
+8 cores: the same work took 44% more CPU time (the 109 pytest cases 76 s
+against 51 s), and the file times of its run folders add up to 362
+minutes, so its runs shared cores and their file times are no measure of
+their CPU time. Both aims were missed in that run. The table above keeps
+the run at 24e1aa0. What slowed the machine was not found: no other
+process of the project's ran beside it.
 
 A CI run at 4da6d9c, which differed from 24e1aa0 only by adc_power's
 five conversions and a 10 ns evaluation window in the fast-mode threshold
