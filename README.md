@@ -276,7 +276,8 @@ one comment, took 215.5 CPU minutes and 1928 s of wall time on the same
 8 cores: the same work took 44% more CPU time (the 109 pytest cases 76 s
 against 51 s), and the file times of its run folders add up to 362
 minutes, so its runs shared cores and their file times are no measure of
-their CPU time. Both aims were missed in that run. The table above keeps
+their CPU time. Both aims were missed in that run, and so were CI's
+limits of 30 minutes on 8 cores and 150 CPU minutes. The table above keeps
 the run at 24e1aa0. What slowed the machine was not found: no other
 process of the project's ran beside it.
 
